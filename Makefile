@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# Makefile  Build, simulate and test the SAR converter
+# ------------------------------------------------------------------------------
+
+CONFIG  := signoff/sar_adc8.toml
+CONFIGS := $(wildcard signoff/*.toml)
+PYTHON  ?= python3
+RTL     := rtl/sar_control.sv rtl/sar_adc8_cosim.sv
+COSIM   := build/logic/sar_adc8_cosim.so
+
+.PHONY: all build logic netlists sim test pytest signoff switch clean
+
+all: build
+
+build: logic netlists
+
+# ------------------------------------------------------------------------------
+# Control logic for d_cosim
+# ------------------------------------------------------------------------------
+# vlnggen names its library after a .v file and drops the name of a .sv one,
+# so it is renamed here. Verilator runs in a folder of its own.
+logic: $(COSIM)
+
+$(COSIM): $(RTL)
+	rm -rf build/logic/vlnggen
+	mkdir -p build/logic/vlnggen
+	cp $(RTL) build/logic/vlnggen/
+	cd build/logic/vlnggen && ngspice vlnggen -- --top-module sar_adc8_cosim \
+	    $(notdir $(RTL)) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	test -f build/logic/vlnggen/.so || { tail -20 build/logic/vlnggen/vlnggen.log; exit 1; }
+	mv build/logic/vlnggen/.so $@
+
+# ------------------------------------------------------------------------------
+# Generated netlists
+# ------------------------------------------------------------------------------
+netlists: spice/sar_cdac.spice
+
+spice/sar_cdac.spice: tools/gen_cdac.py
+	$(PYTHON) tools/gen_cdac.py $@
+
+# ------------------------------------------------------------------------------
+# Main job and tests
+# ------------------------------------------------------------------------------
+sim: build
+	signoff sim $(CONFIG) sine --corner typical
+	$(PYTHON) -m adcmeas.codes build/signoff/sar_adc8.sim.sine/spec/sine/typical
+
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+# Sampling switch at slow, outside CI
+switch: build
+	signoff sim $(CONFIG) switch --corner slow
+
+clean:
+	rm -rf build

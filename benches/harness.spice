@@ -1,0 +1,35 @@
+* ------------------------------------------------------------------------------
+* harness.spice  Bench sources and source impedances of the macro
+* ------------------------------------------------------------------------------
+* A bench that includes this file drives inp_source, inn_source, rst_source
+* and pd_source, and may replace the free-running clock_source.
+
+.csparam supply    = {vdd}
+.csparam reference = {vref}
+
+* ------------------------------------------------------------------------------
+* Supplies, reference and bias
+* ------------------------------------------------------------------------------
+vsupply_a  vdda        0 {vdd}
+vsupply_d  vddd        0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source vref 100
+
+ibias_source  0     ibias 2u
+ribias_source ibias 0     10meg
+cibias_source ibias 0     1p
+
+* ------------------------------------------------------------------------------
+* Source impedances
+* ------------------------------------------------------------------------------
+rinput_p   inp_source   vinp  1k
+rinput_n   inn_source   vinn  1k
+rclock     clock_source clk   50
+rreset     rst_source   rst_n 50
+rpowerdown pd_source    pd    50
+
+* ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+xadc vdda 0 vddd 0 vref vinp vinn ibias clk rst_n pd
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid sar_adc8

@@ -1,0 +1,89 @@
+sar_adc8 levels bench
+* ------------------------------------------------------------------------------
+* levels.spice  Twelve DC levels across full scale
+* ------------------------------------------------------------------------------
+
+.include spice/sar_adc8_core.spice
+.include spice/sar_adc8.spice
+
+* Level k is applied 5 ns after cycle 0 of conversion k, while the switches
+* track. Consecutive levels lie about 110 codes apart, so a sampling memory or
+* a slow array shows as a code error rather than being absorbed.
+.func differential(code) {(code - 127.5) * 2.4 / 256}
+.param t_first = {31.75n + 35 * 62.5n + 5n}
+.param c0 = 10   c1 = 140  c2 = 245  c3 = 115  c4 = 224  c5 = 94
+.param c6 = 203  c7 = 73   c8 = 182  c9 = 52   c10 = 161 c11 = 31
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+.include benches/harness.spice
+
+.param step = 1u
+.param edge = 1n
+vinput_p inp_source 0 pwl(0 {0.6 + differential(c0) / 2}
++ {t_first + 1 * step} {0.6 + differential(c0) / 2}  {t_first + 1 * step + edge} {0.6 + differential(c1) / 2}
++ {t_first + 2 * step} {0.6 + differential(c1) / 2}  {t_first + 2 * step + edge} {0.6 + differential(c2) / 2}
++ {t_first + 3 * step} {0.6 + differential(c2) / 2}  {t_first + 3 * step + edge} {0.6 + differential(c3) / 2}
++ {t_first + 4 * step} {0.6 + differential(c3) / 2}  {t_first + 4 * step + edge} {0.6 + differential(c4) / 2}
++ {t_first + 5 * step} {0.6 + differential(c4) / 2}  {t_first + 5 * step + edge} {0.6 + differential(c5) / 2}
++ {t_first + 6 * step} {0.6 + differential(c5) / 2}  {t_first + 6 * step + edge} {0.6 + differential(c6) / 2}
++ {t_first + 7 * step} {0.6 + differential(c6) / 2}  {t_first + 7 * step + edge} {0.6 + differential(c7) / 2}
++ {t_first + 8 * step} {0.6 + differential(c7) / 2}  {t_first + 8 * step + edge} {0.6 + differential(c8) / 2}
++ {t_first + 9 * step} {0.6 + differential(c8) / 2}  {t_first + 9 * step + edge} {0.6 + differential(c9) / 2}
++ {t_first + 10 * step} {0.6 + differential(c9) / 2}  {t_first + 10 * step + edge} {0.6 + differential(c10) / 2}
++ {t_first + 11 * step} {0.6 + differential(c10) / 2} {t_first + 11 * step + edge} {0.6 + differential(c11) / 2})
+vinput_n inn_source 0 pwl(0 {0.6 - differential(c0) / 2}
++ {t_first + 1 * step} {0.6 - differential(c0) / 2}  {t_first + 1 * step + edge} {0.6 - differential(c1) / 2}
++ {t_first + 2 * step} {0.6 - differential(c1) / 2}  {t_first + 2 * step + edge} {0.6 - differential(c2) / 2}
++ {t_first + 3 * step} {0.6 - differential(c2) / 2}  {t_first + 3 * step + edge} {0.6 - differential(c3) / 2}
++ {t_first + 4 * step} {0.6 - differential(c3) / 2}  {t_first + 4 * step + edge} {0.6 - differential(c4) / 2}
++ {t_first + 5 * step} {0.6 - differential(c4) / 2}  {t_first + 5 * step + edge} {0.6 - differential(c5) / 2}
++ {t_first + 6 * step} {0.6 - differential(c5) / 2}  {t_first + 6 * step + edge} {0.6 - differential(c6) / 2}
++ {t_first + 7 * step} {0.6 - differential(c6) / 2}  {t_first + 7 * step + edge} {0.6 - differential(c7) / 2}
++ {t_first + 8 * step} {0.6 - differential(c7) / 2}  {t_first + 8 * step + edge} {0.6 - differential(c8) / 2}
++ {t_first + 9 * step} {0.6 - differential(c8) / 2}  {t_first + 9 * step + edge} {0.6 - differential(c9) / 2}
++ {t_first + 10 * step} {0.6 - differential(c9) / 2}  {t_first + 10 * step + edge} {0.6 - differential(c10) / 2}
++ {t_first + 11 * step} {0.6 - differential(c10) / 2} {t_first + 11 * step + edge} {0.6 - differential(c11) / 2})
+vclock   clock_source 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
+vreset   rst_source   0 pwl(0 0 100n 0 101n {vdd})
+vpowerdown pd_source  0 0
+
+* ------------------------------------------------------------------------------
+* Run and measurements
+* ------------------------------------------------------------------------------
+.control
+set num_threads=1
+save v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1)
++ v(dout0)
+tran 0.1n 14.4u
+let threshold = 0.5 * supply
+compose expected values 10 140 245 115 224 94 203 73 182 52 161 31
+
+echo "expected code" > levels_codes.txt
+let worst = 0
+let k = 1
+repeat 12
+  meas tran t_valid when v(valid)=$&threshold rise=$&k
+  let t_read = t_valid + 20n
+  let code = 0
+  let bit = 0
+  let weight = 1
+  repeat 8
+    meas tran level find v(dout$&bit) at=$&t_read
+    let code = code + (level gt threshold) * weight
+    let bit = bit + 1
+    let weight = 2 * weight
+  end
+  let error = abs(code - expected[k - 1])
+  if error gt worst
+    let worst = error
+  end
+  let target = expected[k - 1]
+  echo "$&target $&code" >> levels_codes.txt
+  let k = k + 1
+end
+echo "max_error_lsb = $&worst"
+.endc
+
+.end

@@ -1,0 +1,67 @@
+sar_adc8 sine bench
+* ------------------------------------------------------------------------------
+* sine.spice  Near-Nyquist sine through the whole converter
+* ------------------------------------------------------------------------------
+
+.include spice/sar_adc8_core.spice
+.include spice/sar_adc8.spice
+
+.param amplitude = {0.6 * 10 ** (-0.5 / 20)}
+.param fin       = 437.5k
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+.include benches/harness.spice
+
+vinput_p inp_source   0 sin(0.6 {amplitude} {fin} 0 0 0)
+vinput_n inn_source   0 sin(0.6 {-amplitude} {fin} 0 0 0)
+vclock   clock_source 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
+vreset   rst_source   0 pwl(0 0 100n 0 101n {vdd})
+vpowerdown pd_source  0 0
+
+* ------------------------------------------------------------------------------
+* Run and measurements
+* ------------------------------------------------------------------------------
+.control
+set num_threads=1
+save v(xadc.sample) v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3)
++ v(dout2) v(dout1) v(dout0) v(inp_source) v(inn_source)
++ i(vsupply_a) i(vreference)
+tran 0.1n 18.4u
+let threshold = 0.5 * supply
+
+* Code k comes from the conversion sampled at the k-th falling edge of sample
+* and is read 20 ns after the k-th rising edge of valid.
+echo "sample_s input_v code" > sine_codes.txt
+let k = 1
+repeat 16
+  meas tran t_sample when v(xadc.sample)=$&threshold fall=$&k
+  meas tran v_in_p find v(inp_source) at=$&t_sample
+  meas tran v_in_n find v(inn_source) at=$&t_sample
+  meas tran t_valid when v(valid)=$&threshold rise=$&k
+  let t_read = t_valid + 20n
+  let code = 0
+  let bit = 0
+  let weight = 1
+  repeat 8
+    meas tran level find v(dout$&bit) at=$&t_read
+    let code = code + (level gt threshold) * weight
+    let bit = bit + 1
+    let weight = 2 * weight
+  end
+  let v_in = v_in_p - v_in_n
+  echo "$&t_sample $&v_in $&code" >> sine_codes.txt
+  let k = k + 1
+end
+
+* Power over the last 15 whole conversions
+meas tran t_first when v(xadc.sample)=$&threshold rise=2
+let t_last = t_first + 15u
+meas tran i_analog avg i(vsupply_a) from=$&t_first to=$&t_last
+meas tran i_reference avg i(vreference) from=$&t_first to=$&t_last
+let power = -(i_analog * supply + i_reference * reference) * 1e6
+echo "analog_power_uw = $&power"
+.endc
+
+.end

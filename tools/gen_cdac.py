@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# gen_cdac.py  Writes the binary MIM array netlist
+# ------------------------------------------------------------------------------
+"""Write spice/sar_cdac.spice, one cap_mim_m3_1 instance a unit."""
+
+import argparse
+from pathlib import Path
+
+WEIGHTS = (64, 32, 16, 8, 4, 2, 1)
+UNIT_UM = 6.0
+CORE_SIDE = 16
+TERMINATION_UNITS = 0
+
+
+def unit(name, top, bottom):
+    return (f"x{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 "
+            f"w={UNIT_UM:g} l={UNIT_UM:g}")
+
+
+def netlist():
+    lines = [
+        "* ------------------------------------------------------------------------------",
+        "* sar_cdac.spice  Differential binary MIM array, generated",
+        "* ------------------------------------------------------------------------------",
+        "* Written by tools/gen_cdac.py; edit the generator, not this file.",
+        "",
+        ".subckt sar_cdac top_p top_n "
+        + " ".join(f"bp{k}" for k in range(6, -1, -1)) + " "
+        + " ".join(f"bn{k}" for k in range(6, -1, -1)) + " vcm vssa",
+    ]
+
+    used = 0
+    for side, top in (("p", "top_p"), ("n", "top_n")):
+        for bit, weight in zip(range(6, -1, -1), WEIGHTS):
+            lines.append("")
+            lines.append(f"* plate {side}{bit}, {weight} units")
+            for index in range(weight):
+                lines.append(unit(f"c{side}{bit}_{index}", top, f"b{side}{bit}"))
+            used += weight
+
+    lines.append("")
+    lines.append(f"* termination, {TERMINATION_UNITS} units a side")
+    for side, top in (("p", "top_p"), ("n", "top_n")):
+        for index in range(TERMINATION_UNITS):
+            lines.append(unit(f"ct{side}_{index}", top, "vcm"))
+            used += 1
+
+    # The core grid has room for every plate and termination unit; the rest of
+    # it and a one-unit ring around it are dummies with both plates on vssa.
+    ring = (CORE_SIDE + 2) ** 2 - CORE_SIDE ** 2
+    spare = CORE_SIDE ** 2 - used
+    if spare < 0:
+        raise SystemExit(f"{used} units do not fit a {CORE_SIDE} x {CORE_SIDE} grid")
+    lines.append("")
+    lines.append(f"* dummies, {spare} spare and {ring} in the ring")
+    for index in range(spare + ring):
+        lines.append(unit(f"cd_{index}", "vssa", "vssa"))
+
+    lines.append("")
+    lines.append(".ends sar_cdac")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("output", type=Path)
+    args = parser.parse_args()
+    args.output.write_text(netlist())
+
+
+if __name__ == "__main__":
+    main()
