@@ -54,9 +54,12 @@ vpowerdown pd_source  0 0
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 for the whole circuit, which triples the
+* timepoints; the analog default of 7 is restored.
+set xtrtol=7
 save v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1)
 + v(dout0)
-tran 0.1n 14.4u
+tran 1n 14.4u 0 5n
 let threshold = 0.5 * supply
 compose expected values 10 140 245 115 224 94 203 73 182 52 161 31
 

@@ -32,8 +32,11 @@ vpowerdown pd_source    0 pwl(0 0 {t_assert} 0 {t_assert + 1n} {vdd})
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 for the whole circuit, which triples the
+* timepoints; the analog default of 7 is restored.
+set xtrtol=7
 save i(vsupply_a) i(vreference) v(xadc.xcore.vcm) v(clk)
-tran 0.2n 8u
+tran 1n 8u 0 5n
 let t_from = 8u - window
 meas tran i_analog avg i(vsupply_a) from=$&t_from to=8u
 meas tran i_reference avg i(vreference) from=$&t_from to=8u

@@ -25,10 +25,13 @@ vpowerdown pd_source  0 0
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 for the whole circuit, which triples the
+* timepoints; the analog default of 7 is restored.
+set xtrtol=7
 save v(xadc.sample) v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3)
 + v(dout2) v(dout1) v(dout0) v(inp_source) v(inn_source)
 + i(vsupply_a) i(vreference)
-tran 0.1n 18.4u
+tran 1n 18.4u 0 5n
 let threshold = 0.5 * supply
 
 * Code k comes from the conversion sampled at the k-th falling edge of sample

@@ -31,9 +31,12 @@ vpowerdown pd_source    0 pwl(0 {vdd} {t_release} {vdd} {t_release + 1n} 0)
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 for the whole circuit, which triples the
+* timepoints; the analog default of 7 is restored.
+set xtrtol=7
 save v(xadc.sample) v(xadc.xcore.vcm) v(valid) v(dout7) v(dout6) v(dout5)
 + v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 0.1n 7.4u
+tran 1n 7.4u 0 5n
 let threshold = 0.5 * supply
 
 * The first falling edge of sample ends the first tracking after release.

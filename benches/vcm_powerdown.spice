@@ -1,0 +1,100 @@
+Vcm buffer supply current in power-down
+* ------------------------------------------------------------------------------
+* vcm_powerdown.spice  Vcm buffer supply current in power-down
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Supplies and reference
+* ------------------------------------------------------------------------------
+vdda      vdda      0  {vdd}
+vvref     vref_src  0  {vref}
+rvref     vref_src  vref  100
+xc_vref1  vref  0  sky130_fd_pr__cap_mim_m3_1  w=50  l=50
+xc_vref2  vref  0  sky130_fd_pr__cap_mim_m3_1  w=50  l=50
+xc_vref3  vref  0  sky130_fd_pr__cap_mim_m3_1  w=50  l=50
+xc_vref4  vref  0  sky130_fd_pr__cap_mim_m3_1  w=50  l=50
+
+* ------------------------------------------------------------------------------
+* Bias current
+* ------------------------------------------------------------------------------
+ibias     0      ibias  2u
+rbias     ibias  0      10meg
+cbias     ibias  0      1p
+
+* ------------------------------------------------------------------------------
+* Control
+* ------------------------------------------------------------------------------
+* pd rises at 2 us from normal operation
+vpd       pd_src    0  pwl(0 0 2u 0 2.001u {vdd})
+rpd       pd_src    pd  50
+vwake     wake_src  0  0
+rwake     wake_src  wake  50
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+xdut      vref  ibias  pd  wake  vcm  vdda  0  sar_vcm_buffer
+
+* ------------------------------------------------------------------------------
+* Plate load
+* ------------------------------------------------------------------------------
+* Stand-in for the plate drivers and the array, which will replace it. Each
+* plate reaches vcm through its switch resistance (3 kohm over the weight),
+* and the top plates are held at 0.6 V as by the input during tracking.
+vtop      top  0  0.6
+
+rp64      vcm  bp64  46.875
+rp32      vcm  bp32  93.75
+rp16      vcm  bp16  187.5
+rp8       vcm  bp8   375
+rp4       vcm  bp4   750
+rp2       vcm  bp2   1.5k
+rp1       vcm  bp1   3k
+xcp64     top  bp64  sky130_fd_pr__cap_mim_m3_1  w=6  l=393.45
+xcp32     top  bp32  sky130_fd_pr__cap_mim_m3_1  w=6  l=196.65
+xcp16     top  bp16  sky130_fd_pr__cap_mim_m3_1  w=6  l=98.25
+xcp8      top  bp8   sky130_fd_pr__cap_mim_m3_1  w=6  l=49.05
+xcp4      top  bp4   sky130_fd_pr__cap_mim_m3_1  w=6  l=24.45
+xcp2      top  bp2   sky130_fd_pr__cap_mim_m3_1  w=6  l=12.15
+xcp1      top  bp1   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+
+rn64      vcm  bn64  46.875
+rn32      vcm  bn32  93.75
+rn16      vcm  bn16  187.5
+rn8       vcm  bn8   375
+rn4       vcm  bn4   750
+rn2       vcm  bn2   1.5k
+rn1       vcm  bn1   3k
+xcn64     top  bn64  sky130_fd_pr__cap_mim_m3_1  w=6  l=393.45
+xcn32     top  bn32  sky130_fd_pr__cap_mim_m3_1  w=6  l=196.65
+xcn16     top  bn16  sky130_fd_pr__cap_mim_m3_1  w=6  l=98.25
+xcn8      top  bn8   sky130_fd_pr__cap_mim_m3_1  w=6  l=49.05
+xcn4      top  bn4   sky130_fd_pr__cap_mim_m3_1  w=6  l=24.45
+xcn2      top  bn2   sky130_fd_pr__cap_mim_m3_1  w=6  l=12.15
+xcn1      top  bn1   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+
+* Trapezoidal integration rings by about 0.5 uA on the supply current, far
+* above the nanoamps measured here, so Gear is used.
+.options method=gear
+
+.control
+set num_threads=1
+save v(vcm) i(vdda) i(vvref)
+tran 10n 30u
+
+* ------------------------------------------------------------------------------
+* Measures
+* ------------------------------------------------------------------------------
+* The window opens 18 us after pd rises, once the plates and the tap are empty.
+meas tran vdda_avg avg i(vdda) from=20u to=30u
+meas tran vref_avg avg i(vvref) from=20u to=30u
+meas tran vcm_end  find v(vcm) at=30u
+
+let current_ua = -1e6 * (vdda_avg + vref_avg)
+let vcm_mv     = 1e3 * vcm_end
+
+echo "powerdown_current_ua = $&current_ua"
+echo "vcm_powerdown_mv = $&vcm_mv"
+.endc
+
+.end

@@ -1,0 +1,146 @@
+..
+   ------------------------------------------------------------------------------
+   design_review.rst  Review findings of the converter plan
+   ------------------------------------------------------------------------------
+
+==========================================
+SAR converter macro: design review record
+==========================================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit was drawn, by working concrete cases
+through it at the worst corner. A second reading of the plan added cases S1 to
+S4. The table below lists each case that held, its severity, the fix, and the
+test or run that covers it. Cases that still lack a run are marked open and
+stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An input pair small enough for 20 fF of input capacitance gives more
+       than 4 mV of offset sigma, and a pair sized for 3 mV makes C_p larger
+       than one 53 fF unit.
+     - serious
+     - Input pair of 9 to 11 um2 a device, unit raised to 6 x 6 um (76 fF),
+       termination sized down to none.
+     - comparator_offset row (30 samples), comparator_cin bench (input
+       capacitance printed), levels row
+   * - R2
+     - Plates grounded in power-down pull vcm to 0.25 V at the first
+       conversion, and an 8 uA tail cannot recharge it before the first
+       sampling edge, so the comparator common mode leaves its window.
+     - serious
+     - Plates stay on vcm through power-down, vcm is pulled low weakly, a
+       boost leg of at least 30 uA runs for the 16 wake cycles, 5 pF of
+       decoupling.
+     - wake_first_conversion row at slow, 0 C and 105 C; the wake bench
+       prints vcm at the first sampling edge
+   * - R3
+     - A sampling switch that only meets static settling varies from 3 kohm
+       to 0.5 kohm over the input range and gives about 13 mV of third
+       harmonic at 437.5 kHz.
+     - serious
+     - On-resistance under 700 ohm at mid-scale and varying by under 250 ohm
+       over 0.05 to 1.15 V at slow.
+     - switch bench at slow (``make switch``), function_corners row
+   * - R4
+     - "Every plate at vssa" in power-down needs both driver controls high,
+       which shoots through vref to vssa.
+     - serious
+     - Both controls high decodes to vcm in the driver, and power-down keeps
+       both controls low.
+     - driver_illegal bench (plate error and vref current with both controls
+       high), powerdown_current row
+   * - R5
+     - valid rose only on a changed code, and a conversion cut short by pd
+       could publish its stale register after the next wake.
+     - serious
+     - valid after every completed conversion; an abandoned conversion
+       publishes nothing.
+     - logic sequence test (constant input, pd at all 16 cycle positions,
+       reset in mid-conversion)
+   * - m1
+     - Counting 32 cycles after the synchroniser started the first conversion
+       late.
+     - minor
+     - Cycle 0 lands 32 edges after the edge at which pd fell.
+     - logic sequence test (edge count), wake bench (first sampling edge
+       printed)
+   * - m2
+     - The SNDR budget used 0 dBFS while the benches run at -0.5 dBFS.
+     - minor
+     - Budget restated at 801 mV rms.
+     - none needed
+   * - m3
+     - The divider tap filter was unbounded.
+     - minor
+     - Tap time constant under 0.3 us (1.12 pF on about 178 kohm).
+     - vcm_start bench
+   * - m4
+     - Settling was budgeted at 0.25 LSB in one place and 0.1 LSB in another.
+     - minor
+     - Each redistribution settles to 0.05 LSB, time constant under 3.5 ns
+       at slow.
+     - driver_settle bench
+   * - m5
+     - Entering power-down could kick the top plates below ground.
+     - minor
+     - Plates return to vcm two edges before the buffer is switched off.
+     - logic sequence test (plates on vcm while asleep)
+   * - m6
+     - The ibias path in power-down was undefined.
+     - minor
+     - The ibias diode stays connected and biased.
+     - vcm_powerdown bench
+   * - m7
+     - The OTA current split was unstated.
+     - minor
+     - Tail of 7 uA (at least 6 uA) plus the wake boost.
+     - vcm_start bench
+   * - m8
+     - CI headroom.
+     - minor
+     - Each transistor transient stays under 6 minutes on one thread.
+     - run times in the sign-off report
+   * - S1
+     - The falling edge that captures a comparator decision also resets the
+       comparator, so a fast reset can erase the decision inside the capture
+       flip-flop's hold time.
+     - serious
+     - An SR latch in the comparator holds the decision through reset until
+       the next evaluation.
+     - comparator_speed bench; the hold-time constraint of the comparator
+       outputs is open until the control's own flow exists
+   * - S2
+     - Leaving reset with pd low skipped the wake-up sequence when reset
+       cleared the pd synchroniser.
+     - serious
+     - Reset is the powered-down state, synchroniser included, so leaving
+       reset always runs the 32-cycle wake-up.
+     - logic sequence test (wake after reset); every converter bench starts
+       from reset
+   * - S3
+     - The three-parameter sine fit absorbs gain, phase and memory errors and
+       passes a stuck or inverted output, and consecutive levels 21 codes
+       apart hide a sampling memory.
+     - serious
+     - The sine bench also reports the error against the applied sine with
+       only the track delay free and gain and offset held to their budgets;
+       the 12 levels alternate across full scale (about 110 codes a step).
+     - sine bench figure applied_error_lsb, measurement tests, levels row
+   * - S4
+     - A host that stops clk together with pd leaves the buffer and divider
+       on for the whole sleep.
+     - serious
+     - The pin table states that four rising clk edges must follow the rise
+       of pd before clk may stop, and that clk must run before pd falls.
+     - powerdown bench, which stops clk after those four edges
