@@ -8,9 +8,12 @@ PYTHON  ?= python3
 RTL     := rtl/sar_control.sv rtl/sar_adc8_cosim.sv
 COSIM   := build/logic/sar_adc8_cosim.so
 
-.PHONY: all build logic netlists sim test pytest signoff switch clean
+.PHONY: all deps build logic netlists sim test pytest signoff switch clean
 
 all: build
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
 build: logic netlists
 
@@ -41,11 +44,12 @@ spice/sar_cdac.spice: tools/gen_cdac.py
 # ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
-sim: build
+sim: deps build
 	signoff sim $(CONFIG) sine --corner typical
-	$(PYTHON) -m adcmeas.codes build/signoff/sar_adc8.sim.sine/spec/sine/typical
+	$(PYTHON) -m adcmeas.sine_bench --frequency 437.5e3 --codes \
+	    build/signoff/sar_adc8.sim.sine/spec/sine/typical
 
-test: build pytest signoff
+test: deps build pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -87,18 +87,20 @@ foreach cm 450 600 750 msb
     let edge_samples = clock[first,first + 80] lt half
     let tclk = (first + mean(edge_samples) * length(edge_samples)) * step
 
-    * expected outp high on odd cycles
+    * outp high on odd cycles, and the last decision held through reset
     let odd = k - 2 * floor(k / 2)
     if odd = 1
       let old_side = out[first,last] lt half
+      let held = out[first] lt half
       let settled = out[last] gt half
     else
       let old_side = out[first,last] gt half
+      let held = out[first] gt half
       let settled = out[last] lt half
     end
     let tout = (first + mean(old_side) * length(old_side)) * step
     let late = tout - tclk
-    if late > 25n | settled = 0
+    if late > 25n | held = 0 | settled = 0
       let wrong = wrong + 1
     end
     if late > delay

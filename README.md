@@ -1,0 +1,96 @@
+# artful-probe: 8-bit SAR converter macro on SKY130
+
+artful-probe is a power-gated, 8-bit, 1 MS/s differential successive-approximation
+converter for on-die supply and temperature telemetry, built as a hard macro on
+SKY130 (sky130A). It samples on the top plates of a binary MIM array and uses
+Vcm-based bottom-plate switching: every bottom plate rests at Vcm, the MSB is
+decided on the sampled input alone, and after each decision one plate pair
+moves, one plate to VRP and its partner to VRN. Plates of lower bits stay at
+Vcm while the previous step settles. Full scale is +/-1.2 V differential at a
+0.6 V input common mode (1 LSB = 9.375 mV), referred to a 1.2 V reference.
+Between samples the macro sleeps, and it converts to its specification 2 us
+after power-down is released.
+
+## 1. Block diagram
+
+The macro contains five analog blocks and the control logic.
+
+```
+ vinp --[sample switch]--+-- top_p ----------------+
+                         |  [C-DAC, 2 x 127 Cu]     +--[comparator]-- outp/outn --+
+ vinn --[sample switch]--+-- top_n ----------------+                              |
+                            ^ 14 bottom plates                                    v
+                   [plate drivers] <-- plate controls -- [control logic (SystemVerilog)]
+                    ^     ^     ^                              ^   clk, rst_n, pd
+                   vref  vcm   vssa                            +-- dout[7:0], valid
+                         ^
+   vref, ibias --> [Vcm buffer: divider, 5T OTA, MIM decoupling]
+```
+
+| Block | File | Content |
+|---|---|---|
+| sar_sample_switch | spice/sar_sample_switch.spice | low-Vt transmission gate with its own sample_b inverter |
+| sar_cdac | spice/sar_cdac.spice | 2 x 127 units of 6 x 6 um cap_mim_m3_1 and 68 dummies, written by tools/gen_cdac.py |
+| sar_plate_driver | spice/sar_plate_driver.spice | vref PMOS, vssa NMOS and vcm transmission gate with break-before-make; both controls high decode to vcm |
+| sar_comparator | spice/sar_comparator.spice | double-tail latch with PMOS input pair and an output SR latch |
+| sar_vcm_buffer | spice/sar_vcm_buffer.spice | res_high_po divider, ibias mirrors with wake boost, 5T PMOS-input OTA, 5 pF MIM |
+| sar_adc8_core | spice/sar_adc8_core.spice | the blocks, 20 pF of vref MIM decoupling and estimated wire loads |
+| sar_adc8 | spice/sar_adc8.spice | the core and the control logic (rtl/) as a Verilator d_cosim instance |
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Commands
+
+Two commands do all of the set-up. The first runs the main job, a whole
+conversion of a near-Nyquist sine on transistors at the typical corner, and
+prints its codes. The second passes the tests: the measurement and logic tests
+under pytest, then `signoff run` on every configuration in signoff/.
+
+```
+make sim
+make test
+```
+
+Both need the tools of the machine image: ngspice 45 with d_cosim, Verilator,
+Icarus Verilog, the sky130A PDK under $PDK_ROOT, Python 3 with numpy, scipy and
+pytest (installed by `make deps`), and the sign-off command `signoff`.
+`.ci/run` installs the packages and runs `make test` on a clean clone.
+
+`signoff` is the project's sign-off and a required tool. Its last line decides:
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands in signoff/pending, which lists every figure not yet met and every
+part of the specification not yet built.
+
+## 4. Pins
+
+The macro has the following pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdda, vssa | supply | analog supply 1.62 to 1.98 V, analog ground |
+| vddd, vssd | supply | logic supply (same range), logic ground |
+| vref | input | 1.2 V reference, applied through 100 ohm |
+| vinp, vinn | input | analog inputs, 0.6 V common mode, each 0 to 1.2 V |
+| ibias | input | 2 uA bias current sourced into the macro; it keeps flowing in power-down |
+| clk | input | 16 MHz clock; it must run before pd falls and for at least 4 rising edges after pd rises |
+| rst_n | input | asynchronous reset, active low, released through a two-stage synchroniser; reset is the powered-down state |
+| pd | input | power-down, active high, synchronised by two flip-flops |
+| dout[7:0] | output | offset binary, 128 + floor((vinp - vinn) / LSB) clamped to 0..255 |
+| valid | output | high for one clock period after every completed conversion |
+
+## 5. Timing
+
+A conversion takes 16 cycles of 62.5 ns. Tracking runs from the rising edge of
+cycle 0 to the falling edge of cycle 7. Bits 7 to 0 are decided on the rising
+edges of cycles 8 to 15 and captured on the falling edges, where plate pairs 6
+to 0 move. The result is published with valid at the next cycle 0. After pd
+falls, wake is high for 16 cycles and cycle 0 of the first conversion comes 32
+rising edges after the edge at which pd fell. A conversion cut short by pd or
+rst_n publishes nothing, and dout keeps the last completed code.
+
+## 6. Documents
+
+doc/design_review.rst holds the review findings and the runs that cover them.
+doc/failures.rst records each design failure met, with its cause and fix.
