@@ -33,7 +33,10 @@ stand in the pending list.
      - Input pair of 9 to 11 um2 a device, unit raised to 6 x 6 um (76 fF),
        termination sized down to none.
      - comparator_offset row (30 samples), comparator_cin bench (input
-       capacitance printed), levels row
+       capacitance printed), levels row. The pair needs 11 um2 and gives
+       90 fF while evaluating, but only the 34 fF of the reset phase, present
+       at sampling, sets the gain, so C_p is about 62 fF and no termination
+       is fitted.
    * - R2
      - Plates grounded in power-down pull vcm to 0.25 V at the first
        conversion, and an 8 uA tail cannot recharge it before the first
@@ -49,9 +52,12 @@ stand in the pending list.
        to 0.5 kohm over the input range and gives about 13 mV of third
        harmonic at 437.5 kHz.
      - serious
-     - On-resistance under 700 ohm at mid-scale and varying by under 250 ohm
-       over 0.05 to 1.15 V at slow.
-     - switch bench at slow (``make switch``), function_corners row
+     - On-resistance under 700 ohm at mid-scale at slow. The 250 ohm
+       variation target was traded for less gate charge, because charge
+       injection from a wider gate scaled the sampled input by 1.6 percent;
+       the third harmonic is held at -58.5 dBc instead.
+     - switch bench at slow (``make switch``), function_corners row, levels
+       row
    * - R4
      - "Every plate at vssa" in power-down needs both driver controls high,
        which shoots through vref to vssa.

@@ -39,7 +39,40 @@ The macro contains five analog blocks and the control logic.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor netlists with junction
+areas and estimated wire loads, no layout extracted). The converter rows come
+from `signoff run signoff/sar_adc8.toml` on 2026-12-24. The block figures come
+from `signoff sim` runs of the named bench on the same schematics. No mismatch
+was applied except where a sample count is given.
+
+| Row | Limit | Result | Corner | Run |
+|---|---|---|---|---|
+| levels, worst code error of 12 DC levels | at most 1 LSB | 0 LSB typical and fast, 1 LSB slow | all | levels bench, signoff run |
+| function_typical, sine residual against a fitted sine | at most 1 LSB | 0.31 LSB | typical | sine bench, signoff run |
+| function_corners | at most 1 LSB | 0.31 typical, 0.34 fast, 1.18 slow (missed) | all | sine bench, signoff run |
+| analog_power at 1 MS/s, full-scale input | at most 60 uW | 30.4 uW | typical | sine bench, signoff run |
+| wake_first_conversion, 2 us after release | at most 1 LSB | 1 LSB at 0 C, 0 LSB at 105 C | slow | wake bench, signoff run |
+| powerdown_current, vdda and vref | at most 3 uA | 0.53 uA (the 2 uA ibias current is the bench's own and flows on) | fast | powerdown bench, signoff run |
+| comparator_offset, sigma | at most 4 mV | 2.11 mV over 30 samples | typical | comparator_offset bench, signoff run |
+| vcm_phase_margin | at least 55 deg | 92.4 to 95.1 deg | all | vcm_loop bench, signoff run |
+| model_agreement, model_sndr | | not built | | |
+| logic bench, reset, flow and slack rows | | not built | | |
+
+The following block figures support the rows above.
+
+| Figure | Result | Corner | Run |
+|---|---|---|---|
+| vcm at the first sampling edge after wake | 0.601 V at 0 C and 105 C | slow | wake bench, signoff run |
+| comparator decision, 2.3 mV at 0.45 to 0.75 V | 9.0 ns worst | slow | comparator_speed bench |
+| comparator input capacitance, evaluating / reset | 90 fF / 34 fF | typical | comparator_cin bench |
+| top-plate parasitic in reset: comparator, open switch and wiring estimate | 62 fF against a 72 fF unit, so no termination | typical | comparator_cin and switch benches |
+| sampling switch on-resistance at 0.6 V, worst over 0.05 to 1.15 V | 250 ohm, 1.11 kohm | slow | switch bench |
+| sampling switch third harmonic at 437.5 kHz | -58.5 dBc (0.67 mV) | slow | switch bench |
+| sampling switch capacitance when open | 12.5 fF | slow | switch bench |
+| plate settling to 0.05 LSB, weight 64 | 19.2 ns | slow | driver_settle bench |
+| plate offset from vcm with both controls high | 0 mV | all | driver_illegal bench, signoff run |
+| plate driver leakage, seven drivers | 3.0 nA | fast | driver_leakage bench |
+| Vcm buffer supply current, vdda and vref | 8.9 uA | typical | vcm_start bench |
 
 ## 3. Commands
 
