@@ -185,3 +185,20 @@ opens, which scales the sampled difference by (Cn + Cp) / 2 / C_total. The
 switch was cut to 8/0.15 and 16/0.35, 6.8 um2 of gate. This trades the plan's
 250 ohm on-resistance variation (now about 1 kohm at slow) for injection,
 while the third harmonic at 437.5 kHz stays at -58.5 dBc (0.67 mV).
+
+6. Open at slow
+===============
+
+6.1 Sine residual over 1 LSB at slow
+------------------------------------
+
+At slow the 16-conversion sine gives a worst residual of 1.18 LSB against the
+fitted sine (0.31 at typical, 0.34 at fast), spread over the record rather
+than at one code. Two runs of the sine bench at slow narrowed it down. With a
+wider gate (12/0.15 and 24/0.35), which has less on-resistance variation but
+more gate charge, the residual grew to 1.32 LSB, so the variation of the
+on-resistance is not the cause. With the switch replaced by an ideal 100 ohm
+switch the residual fell to 0.72 LSB. The larger part therefore comes from
+the nonlinear channel charge of the switch at 1.62 V, where the low-Vt NMOS
+turns off near the top of the range, and a smaller part from elsewhere in the
+loop. The row stays open.
