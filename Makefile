@@ -8,7 +8,7 @@ PYTHON  ?= python3
 RTL     := rtl/sar_control.sv rtl/sar_adc8_cosim.sv
 COSIM   := build/logic/sar_adc8_cosim.so
 
-.PHONY: all deps build logic netlists sim test pytest signoff switch clean
+.PHONY: all deps build logic netlists sim test pytest signoff switch blocks clean
 
 all: build
 
@@ -63,6 +63,16 @@ signoff: build
 # Sampling switch at slow, outside CI
 switch: build
 	signoff sim $(CONFIG) switch --corner slow
+
+# Block benches that no row uses, at every corner, outside CI
+BLOCK_BENCHES := comparator_cin vcm_start vcm_powerdown driver_settle driver_leakage switch
+
+blocks: build
+	@for bench in $(BLOCK_BENCHES); do \
+	    for corner in typical slow fast; do \
+	        signoff sim $(CONFIG) $$bench --corner $$corner --out build/signoff/blocks.$$bench.$$corner || exit 1; \
+	    done; \
+	done
 
 clean:
 	rm -rf build

@@ -59,7 +59,7 @@ set num_threads=1
 set xtrtol=7
 save v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1)
 + v(dout0)
-tran 1n 14.4u 0 5n
+tran 1n 14.4u 0 10n
 let threshold = 0.5 * supply
 compose expected values 10 140 245 115 224 94 203 73 182 52 161 31
 

@@ -36,7 +36,7 @@ set num_threads=1
 * timepoints; the analog default of 7 is restored.
 set xtrtol=7
 save i(vsupply_a) i(vreference) v(xadc.xcore.vcm) v(clk)
-tran 1n 8u 0 5n
+tran 1n 8u 0 10n
 let t_from = 8u - window
 meas tran i_analog avg i(vsupply_a) from=$&t_from to=8u
 meas tran i_reference avg i(vreference) from=$&t_from to=8u

@@ -31,7 +31,7 @@ set xtrtol=7
 save v(xadc.sample) v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3)
 + v(dout2) v(dout1) v(dout0) v(inp_source) v(inn_source)
 + i(vsupply_a) i(vreference)
-tran 1n 18.4u 0 5n
+tran 1n 18.3u 0 10n
 let threshold = 0.5 * supply
 
 * Code k comes from the conversion sampled at the k-th falling edge of sample

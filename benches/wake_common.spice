@@ -24,7 +24,7 @@ set num_threads=1
 set xtrtol=7
 save v(xadc.sample) v(xadc.xcore.vcm) v(valid) v(dout7) v(dout6) v(dout5)
 + v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 1n 7.8u 0 5n
+tran 1n 7.8u 0 10n
 let threshold = 0.5 * supply
 
 * The first falling edge of sample ends the first tracking after release.

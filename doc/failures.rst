@@ -44,10 +44,11 @@ asked for 0.1 ns. XSPICE lowers the truncation-error factor trtol from 7 to 1
 for the whole circuit as soon as a code model is present, which roughly
 triples the timepoints. The first plate driver had 60 transistors, so the 14
 drivers held most of the 950 devices and 40 s went on expanding subcircuits
-before the first step. The benches now print at 1 ns with a 5 ns step limit
+before the first step. The benches now print at 1 ns with a 10 ns step limit
 and restore trtol with ``set xtrtol=7``, and the driver was redrawn with 38
 transistors and the same settling (19.2 ns against 19.5 ns at slow). The
-16-conversion sine run then took 364 s at typical.
+16-conversion sine run then took 364 s at typical with a 5 ns limit, and 300 s
+with 10 ns, which gave the same 16 codes.
 
 2. Benches
 ==========
@@ -201,4 +202,12 @@ on-resistance is not the cause. With the switch replaced by an ideal 100 ohm
 switch the residual fell to 0.72 LSB. The larger part therefore comes from
 the nonlinear channel charge of the switch at 1.62 V, where the low-Vt NMOS
 turns off near the top of the range, and a smaller part from elsewhere in the
-loop. The row stays open.
+loop.
+
+A second attempt swept the switch size at slow. Gates of 8/0.15 with 8/0.35,
+4/0.15 with 8/0.35, 8/0.15 with 12/0.35 and 6/0.15 with 12/0.35 gave 1.63,
+1.53, 1.16 and 1.15 LSB, against 1.18 LSB for the present 8/0.15 with 16/0.35
+and 1.32 LSB for 12/0.15 with 24/0.35. A narrower PMOS loses the top of the
+range, and a wider one adds channel charge, so sizing alone does not reach
+1 LSB at 1.62 V. The row stays open for a switch whose channel charge does not
+follow the input.
