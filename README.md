@@ -56,7 +56,8 @@ was applied except where a sample count is given.
 | comparator_offset, sigma | at most 4 mV | 2.11 mV over 30 samples | typical | comparator_offset bench, signoff run |
 | vcm_phase_margin | at least 55 deg | 92.4 to 95.1 deg | all | vcm_loop bench, signoff run |
 | model_agreement, model_sndr | | not built | | |
-| logic bench, reset, flow and slack rows | | not built | | |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 over 189 checks | none | logic_reset bench, signoff sim |
+| logic bench, flow and slack rows | | not built | | |
 
 The following block figures support the rows above.
 
