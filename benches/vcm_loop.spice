@@ -37,40 +37,34 @@ xdut      vref  ibias  pd  wake  vcm  vdda  0  sar_vcm_buffer
 * ------------------------------------------------------------------------------
 * Plate load
 * ------------------------------------------------------------------------------
-* Stand-in for the plate drivers and the array, which will replace it. Each
-* plate reaches vcm through its switch resistance (3 kohm over the weight),
-* and the top plates are held at 0.6 V as by the input during tracking.
-vtop      top  0  0.6
+* Both arrays hang on vcm through their drivers with both controls low, as in
+* tracking, and the top plates follow the 0.6 V inputs through the sampling
+* switches and the 1 kohm source resistance.
+vlogic_low low   0 0
+vsample    samp  0 {vdd}
+vinput     input 0 0.6
+rinput_p   input in_p 1k
+rinput_n   input in_n 1k
+xswitch_p  in_p top_p samp vdda 0 sar_sample_switch
+xswitch_n  in_n top_n samp vdda 0 sar_sample_switch
 
-rp64      vcm  bp64  46.875
-rp32      vcm  bp32  93.75
-rp16      vcm  bp16  187.5
-rp8       vcm  bp8   375
-rp4       vcm  bp4   750
-rp2       vcm  bp2   1.5k
-rp1       vcm  bp1   3k
-xcp64     top  bp64  sky130_fd_pr__cap_mim_m3_1  w=6  l=393.45
-xcp32     top  bp32  sky130_fd_pr__cap_mim_m3_1  w=6  l=196.65
-xcp16     top  bp16  sky130_fd_pr__cap_mim_m3_1  w=6  l=98.25
-xcp8      top  bp8   sky130_fd_pr__cap_mim_m3_1  w=6  l=49.05
-xcp4      top  bp4   sky130_fd_pr__cap_mim_m3_1  w=6  l=24.45
-xcp2      top  bp2   sky130_fd_pr__cap_mim_m3_1  w=6  l=12.15
-xcp1      top  bp1   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+xarray top_p top_n bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0
++ vcm 0 sar_cdac
 
-rn64      vcm  bn64  46.875
-rn32      vcm  bn32  93.75
-rn16      vcm  bn16  187.5
-rn8       vcm  bn8   375
-rn4       vcm  bn4   750
-rn2       vcm  bn2   1.5k
-rn1       vcm  bn1   3k
-xcn64     top  bn64  sky130_fd_pr__cap_mim_m3_1  w=6  l=393.45
-xcn32     top  bn32  sky130_fd_pr__cap_mim_m3_1  w=6  l=196.65
-xcn16     top  bn16  sky130_fd_pr__cap_mim_m3_1  w=6  l=98.25
-xcn8      top  bn8   sky130_fd_pr__cap_mim_m3_1  w=6  l=49.05
-xcn4      top  bn4   sky130_fd_pr__cap_mim_m3_1  w=6  l=24.45
-xcn2      top  bn2   sky130_fd_pr__cap_mim_m3_1  w=6  l=12.15
-xcn1      top  bn1   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
+xdrive_p6 low low bp6 vref vcm vdda 0 sar_plate_driver weight=64
+xdrive_p5 low low bp5 vref vcm vdda 0 sar_plate_driver weight=32
+xdrive_p4 low low bp4 vref vcm vdda 0 sar_plate_driver weight=16
+xdrive_p3 low low bp3 vref vcm vdda 0 sar_plate_driver weight=8
+xdrive_p2 low low bp2 vref vcm vdda 0 sar_plate_driver weight=4
+xdrive_p1 low low bp1 vref vcm vdda 0 sar_plate_driver weight=2
+xdrive_p0 low low bp0 vref vcm vdda 0 sar_plate_driver weight=1
+xdrive_n6 low low bn6 vref vcm vdda 0 sar_plate_driver weight=64
+xdrive_n5 low low bn5 vref vcm vdda 0 sar_plate_driver weight=32
+xdrive_n4 low low bn4 vref vcm vdda 0 sar_plate_driver weight=16
+xdrive_n3 low low bn3 vref vcm vdda 0 sar_plate_driver weight=8
+xdrive_n2 low low bn2 vref vcm vdda 0 sar_plate_driver weight=4
+xdrive_n1 low low bn1 vref vcm vdda 0 sar_plate_driver weight=2
+xdrive_n0 low low bn0 vref vcm vdda 0 sar_plate_driver weight=1
 
 .control
 set num_threads=1

@@ -38,7 +38,7 @@ xdut      vref  ibias  pd  wake  vcm  vdda  0  sar_vcm_buffer
 * ------------------------------------------------------------------------------
 * Plate load
 * ------------------------------------------------------------------------------
-* Stand-in for the plate drivers and the array, which will replace it. Each
+* Stand-in for the plate drivers and the array, to keep this bench short. Each
 * plate reaches vcm through its switch resistance (3 kohm over the weight),
 * and the top plates are held at 0.6 V as by the input during tracking.
 vtop      top  0  0.6

@@ -54,7 +54,7 @@ was applied except where a sample count is given.
 | wake_first_conversion, 2 us after release | at most 1 LSB | 1 LSB at 0 C, 0 LSB at 105 C | slow | wake bench, signoff run |
 | powerdown_current, vdda and vref | at most 3 uA | 0.53 uA (the 2 uA ibias current is the bench's own and flows on) | fast | powerdown bench, signoff run |
 | comparator_offset, sigma | at most 4 mV | 2.11 mV over 30 samples | typical | comparator_offset bench, signoff run |
-| vcm_phase_margin | at least 55 deg | 92.4 to 95.1 deg | all | vcm_loop bench, signoff run |
+| vcm_phase_margin, loaded by both arrays through their drivers | at least 55 deg | 94.1 to 96.4 deg | all | vcm_loop bench, signoff run |
 | model_agreement, model_sndr | | not built | | |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 over 189 checks | none | logic_reset bench, signoff sim |
 | logic bench, flow and slack rows | | not built | | |
