@@ -8,8 +8,8 @@ decided on the sampled input alone, and after each decision one plate pair
 moves, one plate to VRP and its partner to VRN. Plates of lower bits stay at
 Vcm while the previous step settles. Full scale is +/-1.2 V differential at a
 0.6 V input common mode (1 LSB = 9.375 mV), referred to a 1.2 V reference.
-Between samples the macro sleeps, and it converts to its specification 2 us
-after power-down is released.
+Between samples the macro sleeps, and the first conversion that starts 2 us
+after power-down is released lands within 1 LSB of the settled code.
 
 ## 1. Block diagram
 
@@ -56,8 +56,17 @@ was applied except where a sample count is given.
 | comparator_offset, sigma | at most 4 mV | 2.11 mV over 30 samples | typical | comparator_offset bench, signoff run |
 | vcm_phase_margin, loaded by both arrays through their drivers | at least 55 deg | 94.1 to 96.4 deg | all | vcm_loop bench, signoff run |
 | model_agreement, model_sndr | | not built | | |
-| logic_reset, unknown outputs after reset in Icarus | 0 | 0 over 189 checks | none | logic_reset bench, signoff sim |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 over 189 checks | none | logic_reset bench, signoff run |
 | logic bench, flow and slack rows | | not built | | |
+
+The project adds four rows of its own, judged in the same run.
+
+| Row | Limit | Result | Corner | Run |
+|---|---|---|---|---|
+| driver_illegal_code, plate distance from vcm with both controls high | at most 5 mV | 0 mV | all | driver_illegal bench, signoff run |
+| function_applied, sine error against the applied input | at most 1 LSB | 0.29 typical and fast, 1.05 slow (missed) | all | sine bench, signoff run |
+| wake_after_reset, first conversion after pd falls with a reset pulse | at most 1 LSB | 0 LSB at 0 C and 105 C | slow | wake_reset bench, signoff run |
+| comparator_decision, 2.3 mV held through reset | at most 20 ns | 3.1 to 9.0 ns | all | comparator_speed bench, signoff run |
 
 The following block figures support the rows above.
 
