@@ -46,7 +46,7 @@ spice/sar_cdac.spice: tools/gen_cdac.py
 # ------------------------------------------------------------------------------
 sim: deps build
 	signoff sim $(CONFIG) sine --corner typical
-	$(PYTHON) -m adcmeas.sine_bench --frequency 437.5e3 --codes \
+	$(PYTHON) -m adcmeas.sine_bench --frequency 437.5e3 --supply 1.8 --codes \
 	    build/signoff/sar_adc8.sim.sine/spec/sine/typical
 
 test: deps build pytest signoff

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # sine_bench.py  Figures of the converter's sine record
 # ------------------------------------------------------------------------------
-"""Read sine_codes.txt from a sine run and print its figures."""
+"""Decode a sine run into sine_codes.txt and print its figures."""
 
 import argparse
 import os
@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import LSB_V
+from .conversions import DOUT, INPUTS, SAMPLE, VALID, bench_supply, read_conversions, read_waves
 from .records import RecordError, check_codes, read_table
 from .sinefit import applied_error, fit_sine
 
@@ -54,15 +55,30 @@ def measure(record, frequency):
     }, codes
 
 
+def write_codes(folder, supply):
+    """Decode sine_waves.txt into the table that measure() reads."""
+    waves = read_waves(Path(folder) / "sine_waves.txt", (SAMPLE, VALID) + INPUTS + DOUT)
+    conversions = read_conversions(waves, supply, CONVERSIONS)
+    rows = [" ".join(COLUMNS)]
+    rows += [f"{time:.9e} {volts:.7f} {code}" for time, volts, code
+             in zip(conversions.sample_s, conversions.input_v, conversions.code)]
+    record = Path(folder) / "sine_codes.txt"
+    record.write_text("\n".join(rows) + "\n")
+    return record
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--frequency", type=float, required=True)
     parser.add_argument("--codes", action="store_true", help="also list the codes")
+    parser.add_argument("--supply", type=float, default=None,
+                        help="logic high level in V (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
 
     try:
-        figures, codes = measure(Path(args.folder) / "sine_codes.txt", args.frequency)
+        record = write_codes(args.folder, bench_supply(args.supply))
+        figures, codes = measure(record, args.frequency)
     except RecordError as error:
         print(f"sine record: {error}", file=sys.stderr)
         return 1

@@ -7,6 +7,10 @@
 .csparam supply    = {vdd}
 .csparam reference = {vref}
 
+* Integration tolerance of the converter runs
+.param   tolerance = 1e-4
+.csparam tolerance = {tolerance}
+
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
 * ------------------------------------------------------------------------------

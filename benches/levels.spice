@@ -57,36 +57,15 @@ set num_threads=1
 * XSPICE lowers trtol to 1 for the whole circuit, which triples the
 * timepoints; the analog default of 7 is restored.
 set xtrtol=7
-save v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1)
-+ v(dout0)
+option reltol=$&tolerance
+save v(xadc.sample) v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3)
++ v(dout2) v(dout1) v(dout0) v(inp_source) v(inn_source)
 tran 1n 14.4u 0 10n
-let threshold = 0.5 * supply
-compose expected values 10 140 245 115 224 94 203 73 182 52 161 31
 
-echo "expected code" > levels_codes.txt
-let worst = 0
-let k = 1
-repeat 12
-  meas tran t_valid when v(valid)=$&threshold rise=$&k
-  let t_read = t_valid + 20n
-  let code = 0
-  let bit = 0
-  let weight = 1
-  repeat 8
-    meas tran level find v(dout$&bit) at=$&t_read
-    let code = code + (level gt threshold) * weight
-    let bit = bit + 1
-    let weight = 2 * weight
-  end
-  let error = abs(code - expected[k - 1])
-  if error gt worst
-    let worst = error
-  end
-  let target = expected[k - 1]
-  echo "$&target $&code" >> levels_codes.txt
-  let k = k + 1
-end
-echo "max_error_lsb = $&worst"
+set wr_singlescale
+set wr_vecnames
+wrdata levels_waves.txt v(xadc.sample) v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3)
++ v(dout2) v(dout1) v(dout0) v(inp_source) v(inn_source)
 .endc
 
 .end

@@ -35,6 +35,7 @@ set num_threads=1
 * XSPICE lowers trtol to 1 for the whole circuit, which triples the
 * timepoints; the analog default of 7 is restored.
 set xtrtol=7
+option reltol=$&tolerance
 save i(vsupply_a) i(vreference) v(xadc.xcore.vcm) v(clk)
 tran 1n 8u 0 10n
 let t_from = 8u - window

@@ -28,37 +28,19 @@ set num_threads=1
 * XSPICE lowers trtol to 1 for the whole circuit, which triples the
 * timepoints; the analog default of 7 is restored.
 set xtrtol=7
+option reltol=$&tolerance
 save v(xadc.sample) v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3)
 + v(dout2) v(dout1) v(dout0) v(inp_source) v(inn_source)
 + i(vsupply_a) i(vreference)
 tran 1n 18.3u 0 10n
-let threshold = 0.5 * supply
 
-* Code k comes from the conversion sampled at the k-th falling edge of sample
-* and is read 20 ns after the k-th rising edge of valid.
-echo "sample_s input_v code" > sine_codes.txt
-let k = 1
-repeat 16
-  meas tran t_sample when v(xadc.sample)=$&threshold fall=$&k
-  meas tran v_in_p find v(inp_source) at=$&t_sample
-  meas tran v_in_n find v(inn_source) at=$&t_sample
-  meas tran t_valid when v(valid)=$&threshold rise=$&k
-  let t_read = t_valid + 20n
-  let code = 0
-  let bit = 0
-  let weight = 1
-  repeat 8
-    meas tran level find v(dout$&bit) at=$&t_read
-    let code = code + (level gt threshold) * weight
-    let bit = bit + 1
-    let weight = 2 * weight
-  end
-  let v_in = v_in_p - v_in_n
-  echo "$&t_sample $&v_in $&code" >> sine_codes.txt
-  let k = k + 1
-end
+set wr_singlescale
+set wr_vecnames
+wrdata sine_waves.txt v(xadc.sample) v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3)
++ v(dout2) v(dout1) v(dout0) v(inp_source) v(inn_source)
 
 * Power over the last 15 whole conversions
+let threshold = 0.5 * supply
 meas tran t_first when v(xadc.sample)=$&threshold rise=2
 let t_last = t_first + 15u
 meas tran i_analog avg i(vsupply_a) from=$&t_first to=$&t_last

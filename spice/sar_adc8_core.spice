@@ -9,8 +9,8 @@
 * ------------------------------------------------------------------------------
 * Sampling switches and array
 * ------------------------------------------------------------------------------
-xswitch_p vinp top_p sample vdda vssa sar_sample_switch
-xswitch_n vinn top_n sample vdda vssa sar_sample_switch
+xswitch_p vinp top_p sample_drive vdda vssa sar_sample_switch
+xswitch_n vinn top_n sample_drive vdda vssa sar_sample_switch
 
 xarray top_p top_n bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 + vcm vssa sar_cdac
@@ -37,9 +37,33 @@ xdrive_n1 down1 up1 bn1 vref vcm vdda vssa sar_plate_driver weight=2
 xdrive_n0 down0 up0 bn0 vref vcm vdda vssa sar_plate_driver weight=1
 
 * ------------------------------------------------------------------------------
+* Sample and comparator clock buffers
+* ------------------------------------------------------------------------------
+* The logic outputs stand for standard cells, so each of them drives one small
+* gate here, and the sampling edge gets the slope of a real driver. L = 0.25 um
+* on every device, because sample rests high and comp_clk low through
+* power-down and the 0.15 um bin leaks about 0.1 uA/um at ff, 105 C.
+
+* first stage, a small gate on the logic output
+xsample1n sample_b     sample    vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsample1p sample_b     sample    vdda vdda sky130_fd_pr__pfet_01v8 w=1   l=0.25 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* two 8 um switch gates and two sample_b inverters, about 50 fF
+xsample2n sample_drive sample_b  vssa vssa sky130_fd_pr__nfet_01v8 w=2   l=0.25 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xsample2p sample_drive sample_b  vdda vdda sky130_fd_pr__pfet_01v8 w=4   l=0.25 ad=1.16  as=1.16  pd=8.58 ps=8.58
+
+* comparator clock, a small gate on the logic output
+xclock1n  comp_clk_b   comp_clk  vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclock1p  comp_clk_b   comp_clk  vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* the comparator's clock pin, one minimum inverter, and its wire
+xclock2n  comp_clock   comp_clk_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xclock2p  comp_clock   comp_clk_b vdda vdda sky130_fd_pr__pfet_01v8 w=1   l=0.25 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
 * Comparator and Vcm buffer
 * ------------------------------------------------------------------------------
-xcomparator top_p top_n comp_clk outp outn vdda vssa sar_comparator
+xcomparator top_p top_n comp_clock outp outn vdda vssa sar_comparator
 xbuffer vref ibias vcm_pd wake vcm vdda vssa sar_vcm_buffer
 
 * ------------------------------------------------------------------------------
@@ -82,6 +106,7 @@ cwire_vcm    vcm    vssa 60f
 cwire_vref   vref   vssa 80f
 cwire_outp   outp   vssa 5f
 cwire_outn   outn   vssa 5f
-cwire_clk    comp_clk vssa 5f
+cwire_clk    comp_clock vssa 5f
+cwire_sample sample_drive vssa 10f
 
 .ends sar_adc8_core
