@@ -334,7 +334,7 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         figures = measure()
-    except FigureError as error:
+    except (FigureError, OSError) as error:
         print(f"array figures: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

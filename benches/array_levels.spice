@@ -8,15 +8,13 @@ array top-plate residuals of the 12 levels, real neighbours
 .include spice/sar_plate_driver.spice
 .include spice/sar_vcm_buffer.spice
 
-.csparam supply = {vdd}
-
 * ------------------------------------------------------------------------------
 * Levels and conversion timing
 * ------------------------------------------------------------------------------
 * Every level takes one 16-cycle conversion. The switches open on the falling
-* edge of cycle 7, plate pair k moves on the falling edge of cycle 14 - k, as
-* in the converter, and the residual is read on the rising edge of cycle 15,
-* where bit 0 would be decided.
+* edge of cycle 7 and plate pair k moves on the falling edge of cycle 14 - k,
+* one pair a cycle as in the converter. The residual is read on the rising
+* edge of cycle 15, 31 ns after plate pair 0 moved, where bit 0 is decided.
 .func differential(code) {(code - 127.5) * 2.4 / 256}
 .param c0 = 10   c1 = 140  c2 = 245  c3 = 115  c4 = 224  c5 = 94
 .param c6 = 203  c7 = 73   c8 = 182  c9 = 52   c10 = 161 c11 = 31
