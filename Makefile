@@ -8,14 +8,14 @@ PYTHON  ?= python3
 RTL     := rtl/sar_control.sv rtl/sar_adc8_cosim.sv
 COSIM   := build/logic/sar_adc8_cosim.so
 
-.PHONY: all deps build logic netlists sim test pytest signoff switch blocks clean
+.PHONY: all deps build logic netlists layout layout-picture sim test pytest signoff switch blocks clean
 
 all: build
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
-build: logic netlists
+build: logic netlists layout
 
 # ------------------------------------------------------------------------------
 # Control logic for d_cosim
@@ -40,6 +40,26 @@ netlists: spice/sar_cdac.spice
 
 spice/sar_cdac.spice: tools/gen_cdac.py
 	$(PYTHON) tools/gen_cdac.py $@
+
+# ------------------------------------------------------------------------------
+# Array layout
+# ------------------------------------------------------------------------------
+# Magic exits 0 after a Tcl error, so the GDS is removed first and must exist
+# afterwards.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/sar_cdac.gds
+
+build/layout/sar_cdac.gds: layout/sar_cdac.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/sar_cdac.tcl < /dev/null > sar_cdac.log 2>&1 \
+	    || { tail -20 sar_cdac.log; exit 1; }
+	test -f $@ || { grep -v '^   Generating' build/layout/sar_cdac.log | tail -20; exit 1; }
+
+layout-picture: build/layout/sar_cdac.gds
+	$(PYTHON_EXE) tools/plot_layout.py $< doc/sar_cdac_layout.png
 
 # ------------------------------------------------------------------------------
 # Main job and tests

@@ -287,7 +287,9 @@ xcn1_1 top_n bn1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * plate n0, 1 units
 xcn0_0 top_n bn0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
-* termination, 0 units a side
+* termination, 3 x 3 um a side
+xctp_0 top_p vcm sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xctn_0 top_n vcm sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * dummies, 2 spare and 68 in the ring
 xcd_0 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6

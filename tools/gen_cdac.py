@@ -9,13 +9,13 @@ from pathlib import Path
 
 WEIGHTS = (64, 32, 16, 8, 4, 2, 1)
 UNIT_UM = 6.0
+TERMINATION_UM = 3.0
 CORE_SIDE = 16
-TERMINATION_UNITS = 0
 
 
-def unit(name, top, bottom):
+def unit(name, top, bottom, side_um=UNIT_UM):
     return (f"x{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 "
-            f"w={UNIT_UM:g} l={UNIT_UM:g}")
+            f"w={side_um:g} l={side_um:g}")
 
 
 def netlist():
@@ -39,15 +39,15 @@ def netlist():
                 lines.append(unit(f"c{side}{bit}_{index}", top, f"b{side}{bit}"))
             used += weight
 
+    # The termination units sit beside the grid, about 20 fF a side, so that
+    # C_p + C_term - C_u stays near -0.1 to -0.2 C_u at every corner.
     lines.append("")
-    lines.append(f"* termination, {TERMINATION_UNITS} units a side")
+    lines.append(f"* termination, {TERMINATION_UM:g} x {TERMINATION_UM:g} um a side")
     for side, top in (("p", "top_p"), ("n", "top_n")):
-        for index in range(TERMINATION_UNITS):
-            lines.append(unit(f"ct{side}_{index}", top, "vcm"))
-            used += 1
+        lines.append(unit(f"ct{side}_0", top, "vcm", TERMINATION_UM))
 
-    # The core grid has room for every plate and termination unit; the rest of
-    # it and a one-unit ring around it are dummies with both plates on vssa.
+    # The rest of the core grid (the two spares) and a one-unit ring around it
+    # are dummies with both plates on vssa.
     ring = (CORE_SIDE + 2) ** 2 - CORE_SIDE ** 2
     spare = CORE_SIDE ** 2 - used
     if spare < 0:
