@@ -8,7 +8,7 @@ PYTHON  ?= python3
 RTL     := rtl/sar_control.sv rtl/sar_adc8_cosim.sv
 COSIM   := build/logic/sar_adc8_cosim.so
 
-.PHONY: all deps build logic netlists layout layout-picture sim test pytest signoff switch blocks clean
+.PHONY: all deps build logic netlists layout layout-picture sim test pytest signoff switch blocks crossings clean
 
 all: build
 
@@ -93,6 +93,18 @@ blocks: build
 	        signoff sim $(CONFIG) $$bench --corner $$corner --out build/signoff/blocks.$$bench.$$corner || exit 1; \
 	    done; \
 	done
+
+# Shortest bench of each block at the corner crossings, outside CI
+CROSSINGS         := crossings/sar_adc8_crossings.toml
+CROSSING_CORNERS  := ss_cold ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES  := comparator_speed comparator_noise vcm_loop vcm_start driver_settle driver_illegal switch
+
+crossings: netlists
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSING_CORNERS); do \
+	        signoff sim $(CROSSINGS) $$bench --corner $$corner --out build/signoff/crossings.$$bench.$$corner || status=1; \
+	    done; \
+	done; exit $$status
 
 clean:
 	rm -rf build
