@@ -104,13 +104,33 @@ def has_parasitics(netlist):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-def weight_errors(row_p, row_n, unit_eff_ff):
-    """dC_k a side, from the capacitances of each top plate to every port."""
+def plate_weights(row, side):
+    """Effective weight of each plate on one top plate, in fF.
+
+    The partner plate moves the other way, so its coupling counts against.
+    """
+    own, other = ("bp", "bn") if side == "p" else ("bn", "bp")
+    return {plate: row[f"{own}{plate}"] - row[f"{other}{plate}"] for plate in WEIGHTS}
+
+
+def mean_unit(row, side):
+    """The array's own unit: the plates' summed weight over their 127 units."""
+    return sum(plate_weights(row, side).values()) / sum(WEIGHTS.values())
+
+
+def weight_errors(row_p, row_n, unit_ff=None):
+    """dC_k a side against n_k units, each side's mean unit unless one is given.
+
+    Every unit inside the array carries some wiring to its own bottom plate
+    that a unit extracted alone lacks. A share common to all units scales
+    every weight alike and only sets the gain against C_p, so the errors are
+    taken against the array's mean unit.
+    """
     errors = {}
-    for side, own, other, row in (("p", "bp", "bn", row_p), ("n", "bn", "bp", row_n)):
-        for plate, weight in WEIGHTS.items():
-            errors[side, plate] = (row[f"{own}{plate}"] - row[f"{other}{plate}"]
-                                   - weight * unit_eff_ff)
+    for side, row in (("p", row_p), ("n", row_n)):
+        unit = mean_unit(row, side) if unit_ff is None else unit_ff
+        for plate, value in plate_weights(row, side).items():
+            errors[side, plate] = value - WEIGHTS[plate] * unit
     return errors
 
 
@@ -301,17 +321,21 @@ def measure():
     rows = array_rows(run_ngspice(array_deck(header, netlist), folder, "array"))
 
     # Magic counts the metal4 over each unit once more beside the device, so
-    # the extracted weights are held to C_u + c0. A schematic has no such term.
+    # a unit extracted alone is C_u + c0. A schematic has no such term.
     unit = loads["unit_ff"]
     unit_eff = unit + (c0 if has_parasitics(netlist.read_text()) else 0.0)
+    mean = {side: mean_unit(rows[side], side) for side in SIDES}
 
-    errors = weight_errors(rows["p"], rows["n"], unit_eff)
+    errors = weight_errors(rows["p"], rows["n"])
     sums, worst_sum = weight_sums(errors)
     outside = loads["cin_reset_ff"] + loads["switch_open_ff"] + TOP_WIRE_FF
     cp = {side: top_parasitic(rows[side], f"top_{other}", outside)
           for side, other in (("p", "n"), ("n", "p"))}
 
     figures = {"c0_ff": c0, "c_unit_ff": unit, "c_unit_eff_ff": unit_eff}
+    for side in SIDES:
+        figures[f"c_unit_mean_{side}_ff"] = mean[side]
+    figures["unit_wiring_ff"] = max(mean.values()) - unit_eff
     for (side, plate), value in errors.items():
         figures[f"weight_error_{side}{plate}_ff"] = value
     figures["weight_error_sum_p_ff"] = sums["p"]
@@ -322,7 +346,7 @@ def measure():
     figures["switch_open_ff"] = loads["switch_open_ff"]
     figures["cp_p_ff"] = cp["p"]
     figures["cp_n_ff"] = cp["n"]
-    figures["cp_margin_ff"] = min(window_margin(value, unit_eff, unit) for value in cp.values())
+    figures["cp_margin_ff"] = min(window_margin(cp[side], mean[side], unit) for side in SIDES)
     figures["substrate_p_ff"] = rows["p"]["ground"]
     figures["substrate_n_ff"] = rows["n"]["ground"]
     figures["coupling_ff"] = rows["p"]["top_n"]

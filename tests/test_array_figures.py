@@ -6,7 +6,7 @@ import pytest
 
 from adcmeas import array_figures as figures
 from adcmeas.array_figures import (
-    PORTS, FigureError, array_rows, budget_use, has_parasitics, read_printed,
+    PORTS, FigureError, array_rows, budget_use, has_parasitics, mean_unit, read_printed,
     top_parasitic, unit_parasitic_ff, weight_errors, weight_sums, window_margin)
 
 # Magic's ext2spice layout for one unit, typed out with round values
@@ -103,11 +103,26 @@ def test_weight_error_known_answer_and_sign():
     assert errors["n", 6] == pytest.approx(0.0)
 
 
-def test_weight_error_uses_the_effective_unit():
+def test_weight_error_uses_a_given_unit():
     rows = rows_with(80.0)
     errors = weight_errors(rows["p"], rows["n"], 81.0)
     assert errors["p", 6] == pytest.approx(-64.0)
     assert errors["n", 3] == pytest.approx(-8.0)
+
+
+def test_weight_error_against_the_mean_unit():
+    # a wiring share of 0.5 fF on every unit is no weight error, while 1 fF
+    # more on plate 5 alone is, less its own share of the raised mean
+    rows = rows_with(80.5)
+    errors = weight_errors(rows["p"], rows["n"])
+    assert all(value == pytest.approx(0.0) for value in errors.values())
+    assert mean_unit(rows["p"], "p") == pytest.approx(80.5)
+
+    rows = rows_with(80.0, {("p", "bp5"): 32 * 80.0 + 1.0})
+    errors = weight_errors(rows["p"], rows["n"])
+    assert errors["p", 5] == pytest.approx(1.0 - 32 / 127)
+    assert errors["p", 6] == pytest.approx(-64 / 127)
+    assert errors["n", 5] == pytest.approx(0.0)
 
 
 def test_weight_sum_takes_the_worse_side_in_both_orders():
