@@ -27,6 +27,7 @@ DOUT = tuple(f"v(dout{bit})" for bit in range(BITS))
 COMPARATOR_CLOCK = "v(xadc.comp_clk)"
 TOP_PLATES = ("v(xadc.xcore.top_p)", "v(xadc.xcore.top_n)")
 READ_DELAY_S = 20e-9
+COMPARISONS = BITS
 
 # A pin read between these fractions of the supply is undefined.
 LOW_LEVEL = 0.2
@@ -142,9 +143,36 @@ def read_conversions(waves, supply, count):
 # ------------------------------------------------------------------------------
 # Bench figures
 # ------------------------------------------------------------------------------
+def top_plate_differences(waves, supply, count):
+    """Differential top-plate voltage as each of the first `count` comparisons starts."""
+    clock = crossings(waves["time"], waves[COMPARATOR_CLOCK], 0.5 * supply, rising=True)
+    if clock.size < count:
+        raise RecordError(f"{clock.size} comparisons, expected at least {count}")
+    return np.array([level_at(waves, TOP_PLATES[0], time) - level_at(waves, TOP_PLATES[1], time)
+                     for time in clock[:count]])
+
+
+def residual_errors(conversions, waves, supply):
+    """Error of the residual before each LSB decision against an ideal array, in LSB.
+
+    After bits 7 to 1 are decided, plate pair k has moved the differential
+    top-plate voltage by -/+2^k LSB for a 1/0 of bit k + 1, so an ideal
+    array leaves the input less those steps. Gain, weight and sampling errors
+    show here below one LSB, where the code shows nothing.
+    """
+    count = conversions.code.size
+    residual = top_plate_differences(waves, supply, COMPARISONS * count)[COMPARISONS - 1::COMPARISONS]
+    ideal = conversions.input_v / LSB_V
+    for plate in range(BITS - 1):
+        bit = (conversions.code >> (plate + 1)) & 1
+        ideal = ideal - (2 * bit - 1) * 2 ** plate
+    return residual / LSB_V - ideal
+
+
 def levels_figures(conversions, waves, supply):
     errors = np.abs(conversions.code - conversions.ideal)
-    return {"max_error_lsb": int(errors.max())}
+    residuals = np.abs(residual_errors(conversions, waves, supply))
+    return {"max_error_lsb": int(errors.max()), "residual_error_lsb": float(residuals.max())}
 
 
 def overrange_figures(conversions, waves, supply):
@@ -169,11 +197,7 @@ def wake_figures(conversions, waves, supply):
     comparison of each conversion, read as the comparator clock rises.
     """
     first, settled = conversions.code[0], conversions.code[3]
-    clock = crossings(waves["time"], waves[COMPARATOR_CLOCK], 0.5 * supply, rising=True)
-    if clock.size < 25:
-        raise RecordError(f"{clock.size} comparisons, expected at least 25")
-    top = [level_at(waves, TOP_PLATES[0], time) - level_at(waves, TOP_PLATES[1], time)
-           for time in (clock[0], clock[24])]
+    top = top_plate_differences(waves, supply, 3 * COMPARISONS + 1)[[0, 3 * COMPARISONS]]
     return {
         "first_code": int(first),
         "settled_code": int(settled),
@@ -184,7 +208,7 @@ def wake_figures(conversions, waves, supply):
 
 BENCHES = {
     # name: (record, conversions, extra columns, figures)
-    "levels":    ("levels_waves.txt",    12, (),                             levels_figures),
+    "levels":    ("levels_waves.txt",    12, (COMPARATOR_CLOCK,) + TOP_PLATES, levels_figures),
     "overrange": ("overrange_waves.txt",  4, (),                             overrange_figures),
     "wake":      ("wake_waves.txt",       4, (COMPARATOR_CLOCK,) + TOP_PLATES, wake_figures),
 }

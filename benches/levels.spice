@@ -60,12 +60,14 @@ set xtrtol=7
 option reltol=$&tolerance
 save v(xadc.sample) v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3)
 + v(dout2) v(dout1) v(dout0) v(inp_source) v(inn_source)
++ v(xadc.comp_clk) v(xadc.xcore.top_p) v(xadc.xcore.top_n)
 tran 1n 14.4u 0 10n
 
 set wr_singlescale
 set wr_vecnames
 wrdata levels_waves.txt v(xadc.sample) v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3)
 + v(dout2) v(dout1) v(dout0) v(inp_source) v(inn_source)
++ v(xadc.comp_clk) v(xadc.xcore.top_p) v(xadc.xcore.top_n)
 .endc
 
 .end

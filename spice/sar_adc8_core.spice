@@ -85,23 +85,25 @@ xdecouple_9 vref vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=31
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* Schematic estimates, removed block by block once the layout is extracted.
+* The array is extracted with its bottom-plate buses up to its edge, so only
+* the wires outside it are estimated here: the top plates to the switches and
+* comparator, and each driver to its bus at the array's lower edge.
 cwire_top_p  top_p  vssa 15f
 cwire_top_n  top_n  vssa 15f
-cwire_bp6    bp6    vssa 40f
-cwire_bp5    bp5    vssa 25f
-cwire_bp4    bp4    vssa 15f
-cwire_bp3    bp3    vssa 10f
-cwire_bp2    bp2    vssa 8f
-cwire_bp1    bp1    vssa 6f
-cwire_bp0    bp0    vssa 5f
-cwire_bn6    bn6    vssa 40f
-cwire_bn5    bn5    vssa 25f
-cwire_bn4    bn4    vssa 15f
-cwire_bn3    bn3    vssa 10f
-cwire_bn2    bn2    vssa 8f
-cwire_bn1    bn1    vssa 6f
-cwire_bn0    bn0    vssa 5f
+cwire_bp6    bp6    vssa 3f
+cwire_bp5    bp5    vssa 3f
+cwire_bp4    bp4    vssa 3f
+cwire_bp3    bp3    vssa 3f
+cwire_bp2    bp2    vssa 3f
+cwire_bp1    bp1    vssa 3f
+cwire_bp0    bp0    vssa 3f
+cwire_bn6    bn6    vssa 3f
+cwire_bn5    bn5    vssa 3f
+cwire_bn4    bn4    vssa 3f
+cwire_bn3    bn3    vssa 3f
+cwire_bn2    bn2    vssa 3f
+cwire_bn1    bn1    vssa 3f
+cwire_bn0    bn0    vssa 3f
 cwire_vcm    vcm    vssa 60f
 cwire_vref   vref   vssa 80f
 cwire_outp   outp   vssa 5f

@@ -26,8 +26,11 @@ def pulse(times, starts, width):
     return np.where(high, SUPPLY, 0.0)
 
 
-def write_record(path, codes, inputs, top_first=(0.0, 0.0), extra=True, end=None):
-    """A record of len(codes) conversions, sampled at 0.5 us + k us."""
+def write_record(path, codes, inputs, top=None, extra=True, end=None):
+    """A record of len(codes) conversions, sampled at 0.5 us + k us.
+
+    top holds the differential top-plate voltage through each conversion.
+    """
     count = len(codes)
     end = end if end is not None else (count + 1) * PERIOD
     times = np.arange(0.0, end, STEP)
@@ -55,7 +58,10 @@ def write_record(path, codes, inputs, top_first=(0.0, 0.0), extra=True, end=None
     if extra:
         comparisons = np.concatenate([fall + 62.5e-9 * (1 + np.arange(8)) for fall in falls])
         columns[COMPARATOR_CLOCK] = pulse(times, comparisons, 31e-9)
-        difference = np.where(times < falls[1], top_first[0], top_first[1])
+        top = top if top is not None else [0.0] * count
+        difference = np.zeros(times.shape)
+        for fall, volts in zip(falls, top):
+            difference[times >= fall] = volts
         columns[TOP_PLATES[0]] = 0.6 + difference / 2
         columns[TOP_PLATES[1]] = 0.6 - difference / 2
 
@@ -88,20 +94,50 @@ def test_ideal_code_clamps_and_rounds_down():
         0, 0, 128, 127, 255, 255]
 
 
-@pytest.mark.parametrize("codes", [[10, 140, 245, 115, 224, 94, 203, 73, 182, 52, 161, 31]])
-def test_levels_picks_the_worst_error_in_either_order(tmp_path, codes):
-    ideal = list(codes)
+LEVELS = [10, 140, 245, 115, 224, 94, 203, 73, 182, 52, 161, 31]
+
+
+def ideal_residual(code):
+    """Residual of a code-centre input before its LSB decision, in V."""
+    return ((code % 2) - 0.5) * LSB_V
+
+
+def test_levels_picks_the_worst_error_in_either_order(tmp_path):
+    inputs = [centre(code) for code in LEVELS]
+    residuals = [ideal_residual(code) for code in LEVELS]
     for order in (1, -1):
-        wrong = list(codes)
+        wrong = list(LEVELS)
         wrong[2] += 2 * order
         wrong[7] -= 1 * order
-        record = write_record(tmp_path / "levels_waves.txt", wrong, [centre(c) for c in ideal])
-        figures, _ = measure("levels", record.parent, SUPPLY)
-        assert figures["max_error_lsb"] == 2
-        wrong[2], wrong[7] = codes[2] - order, codes[7] + 3 * order
-        record = write_record(tmp_path / "levels_waves.txt", wrong, [centre(c) for c in ideal])
-        figures, _ = measure("levels", record.parent, SUPPLY)
-        assert figures["max_error_lsb"] == 3
+        write_record(tmp_path / "levels_waves.txt", wrong, inputs, top=residuals)
+        assert measure("levels", tmp_path, SUPPLY)[0]["max_error_lsb"] == 2
+        wrong[2], wrong[7] = LEVELS[2] - order, LEVELS[7] + 3 * order
+        write_record(tmp_path / "levels_waves.txt", wrong, inputs, top=residuals)
+        assert measure("levels", tmp_path, SUPPLY)[0]["max_error_lsb"] == 3
+
+
+def test_levels_residual_error_in_either_order(tmp_path):
+    inputs = [centre(code) for code in LEVELS]
+    write_record(tmp_path / "levels_waves.txt", LEVELS, inputs,
+                 top=[ideal_residual(code) for code in LEVELS])
+    assert measure("levels", tmp_path, SUPPLY)[0]["residual_error_lsb"] == pytest.approx(0, abs=1e-3)
+
+    for first, second in ((0.3, -0.2), (-0.2, 0.3)):
+        top = [ideal_residual(code) for code in LEVELS]
+        top[4] += first * LSB_V
+        top[9] += second * LSB_V
+        write_record(tmp_path / "levels_waves.txt", LEVELS, inputs, top=top)
+        figures, _ = measure("levels", tmp_path, SUPPLY)
+        assert figures["residual_error_lsb"] == pytest.approx(0.3, abs=1e-3)
+        assert figures["max_error_lsb"] == 0
+
+
+def test_levels_residual_follows_the_decided_bits(tmp_path):
+    # a residual left as if every plate had moved the other way is far off
+    inputs = [centre(code) for code in LEVELS]
+    top = [ideal_residual(code) + 2 * (centre(code) - ideal_residual(code)) for code in LEVELS]
+    write_record(tmp_path / "levels_waves.txt", LEVELS, inputs, top=top)
+    assert measure("levels", tmp_path, SUPPLY)[0]["residual_error_lsb"] > 200
 
 
 def test_overrange_figures(tmp_path):
@@ -127,8 +163,8 @@ def test_overrange_refuses_an_input_inside_full_scale(tmp_path):
 
 def test_wake_figures_in_codes_and_sub_lsb(tmp_path):
     inputs = [centre(240)] * 4
-    write_record(tmp_path / "wake_waves.txt", [238, 240, 240, 240], inputs,
-                 top_first=(centre(240) - 0.3 * LSB_V, centre(240)))
+    top = [centre(240) - 0.3 * LSB_V] + [centre(240)] * 3
+    write_record(tmp_path / "wake_waves.txt", [238, 240, 240, 240], inputs, top=top)
     figures, _ = measure("wake", tmp_path, SUPPLY)
     assert figures["first_code"] == 238
     assert figures["settled_code"] == 240
@@ -140,7 +176,7 @@ def test_wake_figures_in_codes_and_sub_lsb(tmp_path):
 # Broken records
 # ------------------------------------------------------------------------------
 def test_short_record_fails(tmp_path):
-    write_record(tmp_path / "levels_waves.txt", [10] * 11, [centre(10)] * 11, extra=False)
+    write_record(tmp_path / "levels_waves.txt", [10] * 11, [centre(10)] * 11)
     with pytest.raises(RecordError, match="11 conversions"):
         measure("levels", tmp_path, SUPPLY)
 
@@ -154,7 +190,7 @@ def test_missing_record_and_column_fail(tmp_path):
 
 
 def test_garbled_record_fails(tmp_path):
-    record = write_record(tmp_path / "levels_waves.txt", [10] * 12, [centre(10)] * 12, extra=False)
+    record = write_record(tmp_path / "levels_waves.txt", [10] * 12, [centre(10)] * 12)
     lines = record.read_text().splitlines()
     lines[40] = lines[40].replace("e", "x", 1)
     record.write_text("\n".join(lines) + "\n")
@@ -171,7 +207,7 @@ def test_undefined_output_level_fails(tmp_path):
 
 
 def test_record_cut_before_the_last_read_fails(tmp_path):
-    write_record(tmp_path / "levels_waves.txt", [10] * 12, [centre(10)] * 12, extra=False,
+    write_record(tmp_path / "levels_waves.txt", [10] * 12, [centre(10)] * 12,
                  end=11.5e-6 + 0.55e-6 + 10e-9)
     with pytest.raises(RecordError):
         measure("levels", tmp_path, SUPPLY)
@@ -179,7 +215,7 @@ def test_record_cut_before_the_last_read_fails(tmp_path):
 
 def test_command_needs_a_supply(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    write_record(tmp_path / "levels_waves.txt", [10] * 12, [centre(10)] * 12, extra=False)
+    write_record(tmp_path / "levels_waves.txt", [10] * 12, [centre(10)] * 12)
     assert main(["levels", str(tmp_path)]) == 1
     assert "SIGNOFF_VDD" in capsys.readouterr().err
     assert main(["levels", str(tmp_path), "--supply", str(SUPPLY)]) == 0
