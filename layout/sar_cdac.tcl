@@ -45,14 +45,14 @@ set pitch_y   7.54    ;# capm.11 again, across the rows
 set cap_x     -0.73   ;# capm centre
 set via_x     2.69    ;# bottom-plate via2, 0.28 um clear of capm
 set m3_half   {3.93 3.2}
-set term_half {2.43 1.7}
 set plates    {6 5 4 3 2 1 0}
 set weight    {6 64 5 32 4 16 3 8 2 4 1 2 0 1}
 set spares    {{7 8} {8 8}}
 set centre    {{7 7} {8 7} {7 8} {8 8}}
 
 set bar_half    1.0   ;# metal4 bar joining top plates down a column
-set rail_half   0.8   ;# metal5 rail in the gap between two rows
+set strap_half  0.32  ;# metal4 strap in the gap between two rows
+set screen_half 0.15  ;# vssa metal4 between the quadrant rows
 set via4_size   1.18
 set track_pitch 0.6   ;# metal2 bottom-plate tracks under a row
 set track_width 0.3
@@ -60,8 +60,7 @@ set via2_size   0.28
 set bus_pitch   0.8   ;# metal3 bus outside the ring
 set bus_width   0.4
 set bus_gap     1.5   ;# from the ring's metal3
-set term_rise   7.5   ;# termination row above the top ring row
-set term_via    4.5   ;# top-plate via4 between the ring and the termination
+set exit_rise   3.7   ;# top-plate ports above the top ring row
 
 # ------------------------------------------------------------------------------
 # Table checks
@@ -170,6 +169,7 @@ edit
 # ------------------------------------------------------------------------------
 # Units
 # ------------------------------------------------------------------------------
+set narrow [concat $spares [list [list 7 $side] [list 8 $side]]]
 set dummy 0
 for {set r -1} {$r <= $side} {incr r} {
     for {set c -1} {$c <= $side} {incr c} {
@@ -179,8 +179,8 @@ for {set r -1} {$r <= $side} {incr r} {
             if {![info exists next($s$k)]} {set next($s$k) 0}
             unit c$s${k}_$next($s$k) $c $r
             incr next($s$k)
-        } elseif {[lsearch $spares [list $c $r]] >= 0} {
-            # contact narrowed to the outer side to free metal4 for top_n
+        } elseif {[lsearch $narrow [list $c $r]] >= 0} {
+            # contact narrowed to the outer side to free metal4 for a top plate
             unit cd_$dummy $c $r ccov -20
             incr dummy
         } else {
@@ -193,9 +193,9 @@ for {set r -1} {$r <= $side} {incr r} {
 # ------------------------------------------------------------------------------
 # Top plates
 # ------------------------------------------------------------------------------
-# Metal4 bars join the top plates of each side down a column, and metal5 rails
-# in every gap between two rows of one side join the bars. Magic refuses via4
-# over the capm contact, so the vias sit on the bars between the units.
+# Metal4 bars join the top plates of each side down a column, and metal4
+# straps in every gap between two rows of one side join the bars. Both stay
+# off the bottom-plate strips, and only the crossing and the ports use metal5.
 for {set c 0} {$c < $side} {incr c} {
     set x [gx $c 0 $cap_x]
     foreach s {p n} {
@@ -221,37 +221,53 @@ for {set r 0} {$r < $side - 1} {incr r} {
         for {set c 0} {$c <= $side} {incr c} {
             set here [expr {$c < $side && [side_of $c $r] eq $s
                             && [side_of $c [expr {$r + 1}]] eq $s}]
-            if {$here} {
-                square via4 [gx $c $r $cap_x] $y $via4_size
-                if {$start eq ""} {set start $c}
-            }
+            if {$here && $start eq ""} {set start $c}
             if {!$here && $start ne ""} {
                 set x1 [gx $start $r $cap_x]
                 set x2 [gx [expr {$c - 1}] $r $cap_x]
-                rect m5 [expr {min($x1, $x2) - $rail_half}] [expr {$y - $rail_half}] \
-                    [expr {max($x1, $x2) + $rail_half}] [expr {$y + $rail_half}]
+                rect m4 [expr {min($x1, $x2) - $bar_half}] [expr {$y - $strap_half}] \
+                    [expr {max($x1, $x2) + $bar_half}] [expr {$y + $strap_half}]
                 set start ""
             }
         }
     }
 }
 
-# Crossing over the spares. top_n runs on metal4 from plate n0 up to a band
-# low in the spare row, across the axis and up into its upper quadrant. top_p
-# runs on metal5 from the rail below plate p0, up the outer side of the left
-# spare, across the spares high in the row and up to the first rail of its
-# upper quadrant. The two cross once, over the left spare.
-set low_lo  [expr {[cy 8] - 3.1}]
-set low_hi  [expr {[cy 8] - 2.1}]
-set high_lo [expr {[cy 8] + 1.0}]
-set high_hi [expr {[cy 8] + 2.6}]
-set x9      [gx 9 8 $cap_x]
-rect m4 [expr {[cx 8] - 1.8}] [cy 7] [expr {[cx 8] - 1.2}] $low_hi
-rect m4 [expr {[cx 7] + 1.2}] $low_lo [expr {[cx 8] - 1.2}] $low_hi
-rect m4 [expr {[cx 7] + 1.2}] $low_lo [expr {[cx 7] + 1.8}] [cy 9]
-rect m5 [expr {[cx 7] - 3.0}] [expr {[cy 6] + $pitch_y / 2}] [expr {[cx 7] - 1.4}] $high_hi
-rect m5 [expr {[cx 7] - 3.0}] $high_lo [expr {$x9 + 0.8}] $high_hi
-rect m5 [expr {$x9 - 0.8}] $high_lo [expr {$x9 + 0.8}] [expr {[cy 8] + $pitch_y / 2}]
+# Metal5 pad on a via4 at x, in the gap above row r
+proc drop {x r} {
+    global pitch_y via4_size
+    set y [expr {[cy $r] + $pitch_y / 2}]
+    square via4 $x $y $via4_size
+    square m5 $x $y 1.6
+}
+
+# Crossing of the axis. top_n runs on metal4 from plate n0 up to a band in
+# the spare row, across the axis and up into its upper quadrant. top_p leaves
+# the bar under plate p0 on metal5, runs up over p0 and along the gaps round
+# the right spare to the bar of its upper quadrant above that spare. The two
+# cross once, where the top_p line climbs the axis.
+set band_lo [expr {[cy 8] - 2.5}]
+set band_hi [expr {[cy 8] - 1.5}]
+rect m4 [expr {[cx 8] - 1.8}] [cy 7] [expr {[cx 8] - 1.2}] $band_hi
+rect m4 [expr {[cx 7] + 1.2}] $band_lo [expr {[cx 8] - 1.2}] $band_hi
+rect m4 [expr {[cx 7] + 1.2}] $band_lo [expr {[cx 7] + 1.8}] [cy 9]
+
+set gap_67  [expr {[cy 6] + $pitch_y / 2}]
+set gap_89  [expr {[cy 8] + $pitch_y / 2}]
+set rise_x1 [expr {[cx 7] + 1.9}]
+set rise_x2 [expr {[cx 7] + 3.5}]
+set axis_x1 [expr {[cx 7] + 3.95}]
+set axis_x2 [expr {[cx 7] + 5.55}]
+set jog_lo  [expr {[cy 7] + 3.42}]
+set land_x  [expr {[cx 8] - 0.5}]
+drop [gx 7 6 $cap_x] 6
+rect m5 [gx 7 6 $cap_x] [expr {$gap_67 - 0.8}] $rise_x2 [expr {$gap_67 + 0.8}]
+rect m5 $rise_x1 $gap_67 $rise_x2 [expr {$jog_lo + 1.6}]
+rect m5 $rise_x1 $jog_lo $axis_x2 [expr {$jog_lo + 1.6}]
+rect m5 $axis_x1 $jog_lo $axis_x2 [expr {$gap_89 + 0.8}]
+rect m5 $axis_x1 [expr {$gap_89 - 0.8}] [expr {$land_x + 0.8}] [expr {$gap_89 + 0.8}]
+rect m4 [expr {$land_x - 0.78}] [expr {$gap_89 - 0.78}] [expr {$land_x + 0.78}] [cy 9]
+square via4 $land_x $gap_89 $via4_size
 
 # ------------------------------------------------------------------------------
 # Dummies
@@ -261,15 +277,10 @@ rect m5 [expr {$x9 - 0.8}] $high_lo [expr {$x9 + 0.8}] [expr {[cy 8] + $pitch_y 
 for {set r -1} {$r <= $side} {incr r} {
     for {set c -1} {$c <= $side} {incr c} {
         if {[side_of $c $r] ne "d"} continue
-        if {[lsearch $spares [list $c $r]] >= 0} continue
         rect m4 [gx $c $r 1.9] [expr {[cy $r] - 1.0}] [gx $c $r 3.91] [expr {[cy $r] + 1.0}]
     }
 }
 
-# The spares' joins run on towards the axis between the two crossing bands,
-# which screens top_p from top_n there.
-rect m4 [expr {[cx 7] - 3.91}] [expr {[cy 8] - 1.0}] [expr {[cx 7] + 0.85}] [expr {[cy 8] + 1.0}]
-rect m4 [expr {[cx 7] + 2.15}] [expr {[cy 8] - 1.0}] [expr {[cx 8] + 3.91}] [expr {[cy 8] + 1.0}]
 foreach r [list -1 $side] {
     rect m4 [expr {[cx -1] - 3.535}] [expr {[cy $r] - 1.0}] \
         [expr {[cx $side] + 3.535}] [expr {[cy $r] + 1.0}]
@@ -280,12 +291,11 @@ foreach c [list -1 $side] {
 }
 
 # A vssa line between the two quadrant rows keeps the top plates of top_p and
-# top_n apart where their units meet, broken only for the top_n crossing. A
-# short one does the same on the axis between plates p0 and n0.
+# top_n apart where their units meet. Plates p0 and n0 face spares across that
+# gap, so the line stops short of the centre columns.
 set y [expr {[cy 7] + $pitch_y / 2}]
-rect m4 [gx -1 0 $cap_x] [expr {$y - 0.3}] [expr {[cx 8] - 2.1}] [expr {$y + 0.3}]
-rect m4 [expr {[cx 8] - 0.9}] [expr {$y - 0.3}] [gx $side 0 $cap_x] [expr {$y + 0.3}]
-rect m4 [expr {[cx 7] + 4.2}] [expr {[cy 7] - 3.2}] [expr {[cx 7] + 4.8}] $y
+rect m4 [gx -1 0 $cap_x] [expr {$y - $screen_half}] [expr {[cx 6] + 3.0}] [expr {$y + $screen_half}]
+rect m4 [expr {[cx 9] - 3.0}] [expr {$y - $screen_half}] [gx $side 0 $cap_x] [expr {$y + $screen_half}]
 
 # ------------------------------------------------------------------------------
 # Bottom plates
@@ -365,23 +375,82 @@ foreach net $bus_nets {
 }
 
 # ------------------------------------------------------------------------------
-# Termination
+# Gap shields
 # ------------------------------------------------------------------------------
-# One 3 x 3 um unit a side above the top ring, under its top plate's exit on
-# metal5, which drops to the unit's metal4 short of its capm contact. The two
-# bottom plates meet on a metal3 bridge, which is vcm.
-set term_y [expr {[cy $side] + $term_rise}]
-device ctn_0 [cx 7] $term_y $term_half 0 w 3 l 3
-device ctp_0 [cx 8] $term_y $term_half 1 w 3 l 3
-foreach c {7 8} {
-    set x [gx $c 15 $cap_x]
-    set y [expr {[cy $side] + $term_via}]
-    rect m5 [expr {$x - 0.8}] [expr {[cy 14] + $pitch_y / 2}] [expr {$x + 0.8}] [expr {$term_y + 3.0}]
-    rect m4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] $term_y
-    square via4 $x $y $via4_size
+# Metal1 under the gap above each plate unit and under the gap on its capm
+# side, tied to the unit's own bottom plate. The top plates' fringe field then
+# ends on a plate that moves with the unit instead of on the substrate. A unit
+# at the top of its quadrant has no shield above, and p0 and n0, whose capm
+# sides face the axis, have none.
+proc urect {layer c r u1 v1 u2 v2} {
+    rect $layer [gx $c $r $u1] [expr {[cy $r] + $v1}] [gx $c $r $u2] [expr {[cy $r] + $v2}]
 }
-rect m3 [expr {[cx 7] + [lindex $term_half 0]}] [expr {$term_y - 0.5}] \
-    [expr {[cx 8] - [lindex $term_half 0]}] [expr {$term_y + 0.5}]
+
+for {set r 0} {$r < $side} {incr r} {
+    for {set c 0} {$c < $side} {incr c} {
+        set s [side_of $c $r]
+        if {$s eq "d" || [lsearch $centre [list $c $r]] >= 0} continue
+        set above [expr {$r + 1 < $side && [side_of $c [expr {$r + 1}]] eq $s}]
+
+        # tap beside the strip, above the row's tracks
+        urect via2 $c $r 2.55 2.61 2.83 2.89
+        urect m2   $c $r 2.0  2.58 2.88 2.92
+        urect via1 $c $r 2.0  2.62 2.26 2.88
+        urect m1   $c $r -5.0 2.55 3.86 [expr {$above ? 4.34 : 3.1}]
+        urect m1   $c $r -5.0 -3.06 -3.7 3.1
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Trims
+# ------------------------------------------------------------------------------
+# A unit at the edge of its quadrant, or with its strip facing the axis, misses
+# the coupling that same-side neighbours give an inner unit. Its top plate is
+# widened over its own bottom plate, towards its strip, by the width listed for
+# the neighbours it has (1 for a same-side unit of the same orientation above,
+# below, on the strip side and on the capm side). The widths (um) bring the
+# extracted wiring share of each class to that of an inner unit; 0.955 um is
+# the widest that keeps the 0.4 um of met4.5a from the strip, so the classes
+# that reach it stay up to 0.4 fF short.
+set trim_width {
+    1111 0.0
+    1110 0.28
+    1011 0.70
+    0111 0.955
+    1101 0.86
+    1010 0.89
+    0110 0.955
+    0101 0.955
+    1001 0.955
+    0100 0.955
+}
+
+proc alike {c r d} {
+    set s [side_of $c $r]
+    set f [face $c $r]
+    set n [expr {$c + $d * $f}]
+    return [expr {[side_of $n $r] eq $s && [face $n $r] == $f}]
+}
+
+for {set r 0} {$r < $side} {incr r} {
+    for {set c 0} {$c < $side} {incr c} {
+        set s [side_of $c $r]
+        if {$s eq "d"} continue
+        set key [expr {[side_of $c [expr {$r + 1}]] eq $s}][expr {[side_of $c [expr {$r - 1}]] eq $s}]
+        append key [alike $c $r 1][alike $c $r -1]
+        set w [dict get $trim_width $key]
+        if {$w == 0} continue
+
+        # The trim reaches over the unit's metal3 edge only towards a same-side
+        # neighbour. The centre units, and the unit that the top_n crossing
+        # enters, have top-plate metal beside their strip side, so their trim
+        # keeps to the height of the top plate to leave no narrow notch.
+        set short [expr {[lsearch [concat $centre {{7 9}}] [list $c $r]] >= 0}]
+        set v1 [expr {[string index $key 1] && !$short ? -3.15 : -2.805}]
+        set v2 [expr {[string index $key 0] && !$short ? 3.15 : 2.805}]
+        urect m4 $c $r 2.0 $v1 [expr {2.075 + $w}] $v2
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Ports
@@ -395,16 +464,22 @@ proc port_label {name layer x1 y1 x2 y2} {
 }
 
 set port_index 0
+set exit_y [expr {[cy $side] + $exit_rise}]
 foreach {name c} {top_p 8 top_n 7} {
     set x [gx $c 15 $cap_x]
-    port_label $name m5 [expr {$x - 0.8}] [expr {$term_y + 2.0}] [expr {$x + 0.8}] [expr {$term_y + 3.0}]
+    drop $x 14
+    rect m5 [expr {$x - 0.8}] [expr {[cy 14] + $pitch_y / 2}] [expr {$x + 0.8}] $exit_y
+    port_label $name m5 [expr {$x - 0.8}] [expr {$exit_y - 1.0}] [expr {$x + 0.8}] $exit_y
 }
 foreach net $bus_nets {
     set x [expr {([cx 7] + [cx 8]) / 2 + ([lsearch $bus_nets $net] - 6.5) * 6.0}]
     set y [bus_y $net]
     port_label $net m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
-port_label vcm m3 [expr {[cx 7] + 3.0}] [expr {$term_y - 0.5}] [expr {[cx 8] - 3.0}] [expr {$term_y + 0.5}]
+# vcm has no device in the array and keeps its port on a pad below the buses.
+set y [expr {[bus_y [lindex $bus_nets end]] - 2.0}]
+rect m3 [expr {[cx 7] + 4.0}] [expr {$y - 0.5}] [expr {[cx 8] - 4.0}] [expr {$y + 0.5}]
+port_label vcm m3 [expr {[cx 7] + 4.0}] [expr {$y - 0.5}] [expr {[cx 8] - 4.0}] [expr {$y + 0.5}]
 port_label vssa m4 [expr {[cx -1] - 3.5}] [expr {[cy -1] - 1.0}] [expr {[cx -1] - 1.5}] [expr {[cy -1] + 1.0}]
 
 # ------------------------------------------------------------------------------

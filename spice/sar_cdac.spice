@@ -4,6 +4,7 @@
 * Written by tools/gen_cdac.py; edit the generator, not this file.
 
 .subckt sar_cdac top_p top_n bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vcm vssa
+* vcm has no device in the array; the port keeps the converter's pin list.
 
 * plate p6, 64 units
 xcp6_0 top_p bp6 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -286,10 +287,6 @@ xcn1_1 top_n bn1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * plate n0, 1 units
 xcn0_0 top_n bn0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-
-* termination, 3 x 3 um a side
-xctp_0 top_p vcm sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xctn_0 top_n vcm sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * dummies, 2 spare and 68 in the ring
 xcd_0 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6

@@ -9,13 +9,12 @@ from pathlib import Path
 
 WEIGHTS = (64, 32, 16, 8, 4, 2, 1)
 UNIT_UM = 6.0
-TERMINATION_UM = 3.0
 CORE_SIDE = 16
 
 
-def unit(name, top, bottom, side_um=UNIT_UM):
+def unit(name, top, bottom):
     return (f"x{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 "
-            f"w={side_um:g} l={side_um:g}")
+            f"w={UNIT_UM:g} l={UNIT_UM:g}")
 
 
 def netlist():
@@ -28,6 +27,7 @@ def netlist():
         ".subckt sar_cdac top_p top_n "
         + " ".join(f"bp{k}" for k in range(6, -1, -1)) + " "
         + " ".join(f"bn{k}" for k in range(6, -1, -1)) + " vcm vssa",
+        "* vcm has no device in the array; the port keeps the converter's pin list.",
     ]
 
     used = 0
@@ -38,13 +38,6 @@ def netlist():
             for index in range(weight):
                 lines.append(unit(f"c{side}{bit}_{index}", top, f"b{side}{bit}"))
             used += weight
-
-    # The termination units sit beside the grid, about 20 fF a side, so that
-    # C_p + C_term - C_u stays near -0.1 to -0.2 C_u at every corner.
-    lines.append("")
-    lines.append(f"* termination, {TERMINATION_UM:g} x {TERMINATION_UM:g} um a side")
-    for side, top in (("p", "top_p"), ("n", "top_n")):
-        lines.append(unit(f"ct{side}_0", top, "vcm", TERMINATION_UM))
 
     # The rest of the core grid (the two spares) and a one-unit ring around it
     # are dummies with both plates on vssa.
