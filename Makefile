@@ -99,7 +99,7 @@ CROSSINGS         := crossings/sar_adc8_crossings.toml
 CROSSING_CORNERS  := ss_cold ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES  := comparator_speed comparator_noise vcm_loop vcm_start driver_settle driver_illegal switch
 
-crossings: netlists
+crossings: netlists layout
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSING_CORNERS); do \
 	        signoff sim $(CROSSINGS) $$bench --corner $$corner --out build/signoff/crossings.$$bench.$$corner || status=1; \
