@@ -8,7 +8,7 @@ PYTHON  ?= python3
 RTL     := rtl/sar_control.sv rtl/sar_adc8_cosim.sv
 COSIM   := build/logic/sar_adc8_cosim.so
 
-.PHONY: all deps build logic netlists layout layout-picture sim test pytest signoff switch blocks crossings clean
+.PHONY: all deps build logic netlists layout layout-picture sim test pytest signoff switch blocks crossings convergence clean
 
 all: build
 
@@ -93,6 +93,15 @@ blocks: build
 	        signoff sim $(CONFIG) $$bench --corner $$corner --out build/signoff/blocks.$$bench.$$corner || exit 1; \
 	    done; \
 	done
+
+# Converter benches at slow, at the CI tolerance and ten times tighter, outside CI
+CONVERTER_BENCHES := sine levels wake wake_reset overrange powerdown
+
+convergence: build
+	@status=0; for bench in $(CONVERTER_BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner slow --at tolerance=1e-4,1e-5 \
+	        --samples 0 -j 2 --out build/signoff/convergence.$$bench || status=1; \
+	done; exit $$status
 
 # Shortest bench of each block at the corner crossings, outside CI
 CROSSINGS         := crossings/sar_adc8_crossings.toml

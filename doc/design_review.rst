@@ -150,3 +150,86 @@ stand in the pending list.
      - The pin table states that four rising clk edges must follow the rise
        of pd before clk may stop, and that clk must run before pd falls.
      - powerdown bench, which stops clk after those four edges
+
+2. Findings on the first cut and on the array plan
+==================================================
+
+After the first cut landed, its netlists and slow-corner waveforms were read
+and its benches rerun, and the plan's array layout section was read once more
+against the landed schematics. The table below lists each finding, with the
+fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At the default reltol of 1e-3 the slow-corner sine decided 11 of 128
+       comparisons against the sign of the residual, so the slow misses of
+       the function rows and the switch sweep judged simulator error.
+     - serious
+     - Every converter bench runs at reltol 1e-4, and each one was run once
+       at slow at 1e-5 as well, with the same codes.
+     - function, levels and wake rows at slow; ``make convergence``
+   * - F2
+     - The co-simulation bridges drove the 8 um sampling gates and the
+       comparator clock with ideal 200 ps edges, so the sampling edge and
+       its spread over the corners were not real.
+     - serious
+     - Two-inverter transistor buffers for sample and comp_clk in the core,
+       L = 0.25 um for power-down leakage.
+     - sine, levels and overrange rows at every corner, powerdown_current
+   * - F3
+     - The wake row compared whole codes at one input, which hides up to
+       half an LSB of wake error.
+     - minor
+     - The wake benches also print the differential top-plate voltage at
+       the first comparison against that of the fourth conversion, in LSB.
+     - wake and wake_reset benches (first_sample_error_lsb)
+   * - L1
+     - array_levels on the bare array measured its missing termination, and
+       LVS already catches every wiring slip.
+     - serious
+     - The bench loads the array with the switches, the comparator input,
+       the plate drivers and the Vcm buffer; the plate centroids are a row
+       read from the drawn layout, and the planted layout fault is a swap of
+       two units that keeps the wiring.
+     - array_levels row, array_centroids row, the unit-swap fault
+   * - L2
+     - Magic counts the metal4 over each unit a second time beside the
+       device, 3.65 fF a unit.
+     - minor
+     - c0 of one unit extracted alone is printed, and the weight errors are
+       taken against the array's own mean unit, which holds it (see L3).
+     - array_figures bench (c0_ff, unit_wiring_ff)
+   * - L3
+     - A 0.1 percent budget a plate was below what a neighbouring contact
+       moves plate 0.
+     - minor
+     - One budget of 15 fF a side on the summed weight errors, 2 fF for
+       plates 6 and 5 and 1 fF for the others. The errors are taken
+       against the array's mean unit, because a unit inside the array
+       carries 1.4 fF of wiring that a unit alone lacks and that scales
+       every weight alike.
+     - array_weight_error row (1.54 fF)
+   * - L4
+     - Under the P/N mirror the top plates had no legal crossing of the axis.
+     - minor
+     - top_n crosses on metal4 in the spare row and top_p on metal5 over
+       plate p0 and the gaps round the right spare.
+     - DRC, LVS and coupling_ff (1.09 fF against 2 fF)
+   * - L5
+     - Without the wiring estimate C_p was expected 0.42 C_u below the unit
+       at slow, and a 20 fF termination a side was planned.
+     - serious
+     - The drawn array turned out the other way. With the termination its
+       C_p was 133 fF at typical against an 80 fF unit, so the termination
+       was dropped and the top-plate wiring reworked. C_p is now 80 to
+       83 fF, inside C_u,eff +/- 0.4 C_u at every corner.
+     - array_figures bench (cp_margin_ff), array_levels and levels rows at
+       every corner on the extracted array

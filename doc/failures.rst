@@ -140,6 +140,23 @@ sign-off command reads as a figure, and a failed one voids the run. The
 comparator benches take crossings from linearised vectors, and the plate
 driver benches send helper measures to /dev/null.
 
+4.6 Lost vectors in the noise estimate
+--------------------------------------
+
+In a control loop, ``linearize`` and every ``.noise`` or ``.ac`` open a new plot,
+so the transient's vectors disappeared, and a restrictive ``save`` list made
+``.noise`` stop with "no data saved". The noise bench keeps the transient
+plot's name, carries its sums as text variables and deletes the saved vectors
+before the loop.
+
+4.7 Noise factor of a weakly inverted pair
+------------------------------------------
+
+The noise estimate takes the model's own thermal noise factor, which falls
+from 0.62 to 0.45 when the pair is made four times wider and moves towards
+weak inversion. The estimate therefore reads low for a weakly inverted pair.
+With the present pair the input devices hold 99.8 percent of the noise power.
+
 5. Plate driver and sampling switch
 ===================================
 
@@ -187,27 +204,176 @@ switch was cut to 8/0.15 and 16/0.35, 6.8 um2 of gate. This trades the plan's
 250 ohm on-resistance variation (now about 1 kohm at slow) for injection,
 while the third harmonic at 437.5 kHz stays at -58.5 dBc (0.67 mV).
 
-6. Open at slow
-===============
+5.6 Larger switches judged again at a converged tolerance
+---------------------------------------------------------
 
-6.1 Sine residual over 1 LSB at slow
-------------------------------------
+With the simulator error of 6.1 removed, the switch was judged again at reltol
+1e-4 against three larger gates that meet the plan's flatness target (under
+250 ohm of on-resistance variation at slow). The table lists the sine at slow
+and the levels bench at slow and typical, each on the schematic array.
 
-At slow the 16-conversion sine gives a worst residual of 1.18 LSB against the
-fitted sine (0.31 at typical, 0.34 at fast), spread over the record rather
-than at one code. Two runs of the sine bench at slow narrowed it down. With a
-wider gate (12/0.15 and 24/0.35), which has less on-resistance variation but
-more gate charge, the residual grew to 1.32 LSB, so the variation of the
-on-resistance is not the cause. With the switch replaced by an ideal 100 ohm
-switch the residual fell to 0.72 LSB. The larger part therefore comes from
-the nonlinear channel charge of the switch at 1.62 V, where the low-Vt NMOS
-turns off near the top of the range, and a smaller part from elsewhere in the
-loop.
+.. list-table::
+   :header-rows: 1
 
-A second attempt swept the switch size at slow. Gates of 8/0.15 with 8/0.35,
-4/0.15 with 8/0.35, 8/0.15 with 12/0.35 and 6/0.15 with 12/0.35 gave 1.63,
-1.53, 1.16 and 1.15 LSB, against 1.18 LSB for the present 8/0.15 with 16/0.35
-and 1.32 LSB for 12/0.15 with 24/0.35. A narrower PMOS loses the top of the
-range, and a wider one adds channel charge, so sizing alone does not reach
-1 LSB at 1.62 V. The row stays open for a switch whose channel charge does not
-follow the input.
+   * - Switch (NMOS, PMOS, low-Vt)
+     - Gate area
+     - Sine fit / applied, slow
+     - Levels code error (residual), slow / typical
+     - Variation, slow
+     - HD3, slow
+   * - 8/0.15, 16/0.35 (kept)
+     - 6.8 um2
+     - 0.88 / 0.71 LSB
+     - 0 (0.10) / 0 (0.06)
+     - 1008 ohm
+     - -58.6 dBc
+   * - 8/0.15, 88/0.35
+     - 32.0 um2
+     - 0.58 / 0.53 LSB
+     - 1 (0.81) / 1 (1.35)
+     - 242 ohm
+     - -56.7 dBc
+   * - 16/0.15, 80/0.35
+     - 30.4 um2
+     - 0.46 / 0.43 LSB
+     - 1 (0.84) / 1 (1.35)
+     - 221 ohm
+     - -67.8 dBc
+   * - 32/0.15, 68/0.35
+     - 28.6 um2
+     - 0.49 / 0.89 LSB
+     - 1 (0.91) / 1 (1.42)
+     - 236 ohm
+     - -69.8 dBc
+
+Every larger gate moves the end codes at +/-1.10 V by one code with 0.8 to
+1.4 LSB of gain from channel charge, and the 16/80 levels run gave the same
+code at reltol 1e-5, so that error belongs to the circuit. The flatness target
+does not predict the third harmonic either (8/88 meets it and distorts more).
+The present switch is kept, and its third harmonic at slow (0.99 mV rms
+differential against the 1.5 mV share of the SNDR budget) stands in place of
+the flatness target.
+
+6. Converter at slow
+====================
+
+6.1 Sine residual over 1 LSB at slow, decided by the simulator
+---------------------------------------------------------------
+
+At slow the 16-conversion sine first read 1.18 LSB against the fitted sine
+and 1.05 LSB against the applied one (0.31 and 0.29 LSB at typical). Two
+attempts charged the miss to the sampling switch. An ideal 100 ohm switch read
+0.72 LSB, and a sweep of five switch sizes reached 1.15 LSB at best, which
+was read as nonlinear channel charge at 1.62 V.
+
+That cause was wrong. Every one of those runs used the default reltol of
+1e-3 with trtol 7 and a 10 ns step limit, and at those settings the
+comparator decided 11 of 128 comparisons against the sign of the top-plate
+residual, for residuals of 0.05 to 0.38 LSB. The comparator alone decides
+0.5 mV correctly after a 300 mV decision of the other sign, and the first
+wrong decision, rerun with reltol 1e-4 or with a 1 ns step limit, comes out
+right. The switch sweep was therefore judged on simulator error.
+
+Every converter bench now runs at reltol 1e-4 (the tolerance parameter of
+the bench harness), and ``make convergence`` runs each of them at slow at
+1e-4 and 1e-5 to show that the codes no longer move. Section 3 of the README
+lists the result. The sine at slow then reads 0.61 LSB against the fit and
+0.54 LSB against the applied sine on the schematic array, and the switch was
+judged again at that tolerance (5.6).
+
+6.2 Mismatch samples that all gave one count
+--------------------------------------------
+
+The first mismatch run of the levels bench printed only the worst code error,
+and two samples both gave 1 LSB. The sign-off command refuses such a row
+because nothing shows that mismatch acts. The levels bench now also prints
+the worst error of the residual before each LSB decision against an ideal
+array (residual_error_lsb), an analog figure that moves with every sample.
+
+7. Capacitor array layout
+=========================
+
+7.1 Top plates coupled across the mirror axis
+---------------------------------------------
+
+The first drawing extracted 9.5 fF between top_p and top_n against a 2 fF
+budget. P and N top plates faced each other at the axis and at the quadrant
+edges, and metal5 rail ends added more. The bottom-plate strips were turned to
+face the axis, a narrow vssa screen on metal4 was placed between the quadrant
+rows, and the rails were cut short. The final array reads 1.09 fF.
+
+7.2 via4 over the MIM contact
+-----------------------------
+
+Magic refuses via4 over the generator's capm contact, which gave 512 DRC
+errors. The vias sit on metal4 bars between the units.
+
+7.3 Plate 0 off the centre
+--------------------------
+
+The generator places its capacitor 0.73 um off the centre of its cell, which
+put plate 0's centroid 0.58 pitch from the grid centre. The four centre cells
+are turned the other way, which brings it to 0.42 pitch in x and 0.5 in y.
+
+7.4 Weight errors against a unit extracted alone
+------------------------------------------------
+
+Held to a unit extracted alone (device plus c0, 3.65 fF), the weight errors of
+the first drawing summed to 110 fF a side, because every unit inside the array
+carries about 0.9 fF more wiring to its own bottom plate. That share is common
+to every unit, scales all weights alike and only sets the gain against C_p.
+The weight errors are now taken against the array's own mean unit, and the
+wiring share of a unit is printed beside them (unit_wiring_ff). Against the
+mean unit the first drawing still had per-plate errors up to 2 fF (plate 3 at
++2.0 fF, plates 4 and 2 at -1.4 fF) from units at a quadrant edge or beside
+the axis, which miss the coupling that same-side neighbours give an inner
+unit. Each such unit's top plate is widened towards its own strip by a width
+taken from a table keyed by its neighbours. The widths were fitted to Magic's
+extraction and are a calibration of that extractor. The final sum is 1.54 fF,
+every plate inside its own budget.
+
+7.5 Top-plate parasitic twice the unit
+--------------------------------------
+
+The first drawing put about 55 fF on each top plate from the array alone
+(32.6 fF to the substrate, 21 fF to vssa) and the planned 3 x 3 um termination
+another 21 fF, so C_p was 133 fF at typical against a mean unit of 80 fF and
+outside its window at every corner. array_levels read 1.11 LSB at fast. The
+termination was sized for a C_p of about 52 fF and is not needed, so it was
+dropped. The metal5 rails in every gap were replaced by metal4 straps, metal1
+under the gaps next to each unit was tied to that unit's own bottom plate, so
+the top plates' fringe field ends on a plate that moves with the unit rather
+than on the substrate, and the top_p crossing was moved off the spares. Rails
+in alternate gaps only (44.7 fF to the substrate) and narrower bars
+(2.5 fF more) were tried first and made it worse, because neighbouring wires
+shield each other in Magic's fringe model. The array now adds 23.4 fF to top_p
+and 23.7 fF to top_n, and C_p is 80 to 83 fF over the corners.
+
+7.6 Trim and landing-pad rules
+------------------------------
+
+Trims wider than 0.955 um broke the 0.4 um wide-metal spacing to the strip
+(met4.5a and met4.5b), and trims taller than the top plate left a narrow notch
+(met4.2). Trims are capped at 0.955 um and keep to the top plate's height. A
+metal5 landing pad under 1.6 um broke met5.1 and met5.3 and was widened.
+
+8. Array benches
+================
+
+8.1 Extraction of one unit
+--------------------------
+
+``extract no all`` turns off Magic's adjust option and gave c0 = 204 fF, and a
+second extraction in the same folder reused the first. The array-figure bench
+extracts the unit with the default options in a freshly emptied folder, which
+gives 3.65 fF, the same as a flattened extraction.
+
+8.2 Substrate node and silent failures
+--------------------------------------
+
+The extracted netlist ties the substrate to ground, so the charge into the
+ports did not add up. The remainder is counted as a net that does not move
+and printed. ngspice exits 0 on a missing vector, so the bench scans its logs
+for failures, and it prints with ``print`` at ten digits because ``echo`` keeps
+six. A ``.csparam`` value is not visible in subcircuit expressions, so the
+array_levels deck uses ``{vdd}``.
