@@ -7,7 +7,9 @@
 .csparam supply    = {vdd}
 .csparam reference = {vref}
 
-* Integration tolerance of the converter runs
+* Integration tolerance of the converter runs. At 1e-4 every converter
+* bench gives at slow the same codes as at 1e-5 (make convergence), while
+* the default 1e-3 flips decisions on residuals under 0.4 LSB.
 .param   tolerance = 1e-4
 .csparam tolerance = {tolerance}
 

@@ -278,8 +278,8 @@ Every converter bench now runs at reltol 1e-4 (the tolerance parameter of
 the bench harness), and ``make convergence`` runs each of them at slow at
 1e-4 and 1e-5 to show that the codes no longer move. Section 3 of the README
 lists the result. The sine at slow then reads 0.61 LSB against the fit and
-0.54 LSB against the applied sine on the schematic array, and the switch was
-judged again at that tolerance (5.6).
+0.54 LSB against the applied sine, with the extracted array, and the switch
+was judged again at that tolerance (5.6).
 
 6.2 Mismatch samples that all gave one count
 --------------------------------------------

@@ -27,77 +27,138 @@ The macro contains five analog blocks and the control logic.
    vref, ibias --> [Vcm buffer: divider, 5T OTA, MIM decoupling]
 ```
 
+The table lists the blocks and the files that hold them.
+
 | Block | File | Content |
 |---|---|---|
 | sar_sample_switch | spice/sar_sample_switch.spice | low-Vt transmission gate with its own sample_b inverter |
-| sar_cdac | spice/sar_cdac.spice | 2 x 127 units of 6 x 6 um cap_mim_m3_1 and 68 dummies, written by tools/gen_cdac.py |
+| sar_cdac | spice/sar_cdac.spice, layout/sar_cdac.tcl | 2 x 127 units of 6 x 6 um cap_mim_m3_1 and 70 dummies in common centroid, no termination; netlist written by tools/gen_cdac.py, layout drawn by the Magic script |
 | sar_plate_driver | spice/sar_plate_driver.spice | vref PMOS, vssa NMOS and vcm transmission gate with break-before-make; both controls high decode to vcm |
 | sar_comparator | spice/sar_comparator.spice | double-tail latch with PMOS input pair and an output SR latch |
 | sar_vcm_buffer | spice/sar_vcm_buffer.spice | res_high_po divider, ibias mirrors with wake boost, 5T PMOS-input OTA, 5 pF MIM |
-| sar_adc8_core | spice/sar_adc8_core.spice | the blocks, 20 pF of vref MIM decoupling and estimated wire loads |
+| sar_adc8_core | spice/sar_adc8_core.spice | the blocks, transistor buffers for sample and the comparator clock, 20 pF of vref MIM decoupling, and wire estimates outside the array |
 | sar_adc8 | spice/sar_adc8.spice | the core and the control logic (rtl/) as a Verilator d_cosim instance |
+
+The array is 185.6 x 149.7 um. Its 16 x 16 grid of plate units and two spares
+sits inside a one-unit dummy ring at a pitch of 9.0 x 7.54 um. Each plate takes
+groups of units mirrored about the vertical axis between top_p and top_n, so
+every plate but plate 0 is centred exactly and plate 0 lies half a pitch off.
+The picture shows the layout as the script builds it (`make layout-picture`,
+metal1 not drawn).
+
+![Drawn capacitor array](doc/sar_cdac_layout.png)
+
+Magic places the MIM layer out of its metal order and counts the metal4 over
+each unit once more beside the device (c0, 3.65 fF for one unit extracted
+alone). The extracted netlist is simulated as it is, so every unit carries
+that double count. Inside the array a unit also carries 1.4 fF more wiring to
+its own bottom plate, which scales every weight alike. Weight errors are
+therefore taken against the array's own mean unit.
 
 ## 2. Results
 
-Every figure below comes from the schematic (transistor netlists with junction
-areas and estimated wire loads, no layout extracted). The converter rows come
-from `signoff run signoff/sar_adc8.toml` on 2026-12-24. The block figures come
-from `signoff sim` runs of the named bench on the same schematics. No mismatch
-was applied except where a sample count is given.
+The converter figures come from the transistor schematics of the switch,
+drivers, comparator and buffer with junction areas and estimated wire loads,
+and from the extracted array (capacitance only). The block figures come from
+the schematics alone except where the array appears in the bench, and the
+array figures from the extracted array. Every figure below comes from one
+run of `.ci/run` on a clean clone on 2026-12-25 (`signoff run` on both
+configurations), unless another run is named. The converter benches run at
+reltol 1e-4, at which each of them gives the same codes at slow as at 1e-5
+(`make convergence`, table in 2.3). No mismatch was applied except where a
+sample count is given.
 
-| Row | Limit | Result | Corner | Run |
+### 2.1 Rows of the specification
+
+The rows of the specification are judged as follows.
+
+| Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| levels, worst code error of 12 DC levels | at most 1 LSB | 0 LSB typical and fast, 1 LSB slow | all | levels bench, signoff run |
-| function_typical, sine residual against a fitted sine | at most 1 LSB | 0.31 LSB | typical | sine bench, signoff run |
-| function_corners | at most 1 LSB | 0.31 typical, 0.34 fast, 1.18 slow (missed) | all | sine bench, signoff run |
-| analog_power at 1 MS/s, full-scale input | at most 60 uW | 30.4 uW | typical | sine bench, signoff run |
-| wake_first_conversion, 2 us after release | at most 1 LSB | 1 LSB at 0 C, 0 LSB at 105 C | slow | wake bench, signoff run |
-| powerdown_current, vdda and vref | at most 3 uA | 0.53 uA (the 2 uA ibias current is the bench's own and flows on) | fast | powerdown bench, signoff run |
-| comparator_offset, sigma | at most 4 mV | 2.11 mV over 30 samples | typical | comparator_offset bench, signoff run |
-| vcm_phase_margin, loaded by both arrays through their drivers | at least 55 deg | 94.1 to 96.4 deg | all | vcm_loop bench, signoff run |
-| model_agreement, model_sndr | | not built | | |
-| logic_reset, unknown outputs after reset in Icarus | 0 | 0 over 189 checks | none | logic_reset bench, signoff run |
-| logic bench, flow and slack rows | | not built | | |
+| levels, worst code error of 12 DC levels | at most 1 LSB | 0 LSB typical and slow, 1 LSB fast (codes 10 and 245 read 9 and 246) | all | levels |
+| function_typical, sine residual against a fitted sine | at most 1 LSB | 0.29 LSB | typical | sine |
+| function_corners | at most 1 LSB | 0.29 typical, 0.61 slow, 0.49 fast | all | sine |
+| analog_power at 1 MS/s, full-scale input | at most 60 uW | 32.3 uW | typical | sine |
+| wake_first_conversion, 2 us after release | at most 1 LSB | 0 LSB at 0 C and 105 C | slow | wake |
+| powerdown_current, vdda and vref | at most 3 uA | 0.53 uA (the 2 uA ibias current is the bench's own and flows on) | fast | powerdown |
+| comparator_offset, sigma | at most 4 mV | 2.10 mV over 30 samples | typical | comparator_offset |
+| vcm_phase_margin, loaded by both arrays through their drivers | at least 55 deg | 94.1 to 96.3 deg | all | vcm_loop |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | none | logic_reset |
+| model_agreement, model_sndr and the stretch rows | | not built | | |
+| logic_bench, logic_routed, logic_slack_slow, logic_slack_fast | | not built | | |
+| array_levels, extracted array with its real neighbours, worst residual | at most 1 LSB | 0.28 typical, 0.10 slow, 0.52 fast | all | array_levels |
+| array DRC and LVS | zero errors, match | zero errors, 324 devices and 18 ports match | | sar_cdac configuration |
 
-The project adds four rows of its own, judged in the same run.
+The gain error at fast takes about 0.5 LSB at +/-1.10 V (the levels bench's
+residual before the LSB decision is 0.54 LSB off). C_p above the mean unit
+accounts for about 0.13 LSB of it, and most of the rest is the sampling
+switch's channel charge. It moves the two outer levels by one code there.
 
-| Row | Limit | Result | Corner | Run |
+The project adds rows of its own, judged in the same run.
+
+| Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| driver_illegal_code, plate distance from vcm with both controls high | at most 5 mV | 0 mV | all | driver_illegal bench, signoff run |
-| function_applied, sine error against the applied input | at most 1 LSB | 0.29 typical and fast, 1.05 slow (missed) | all | sine bench, signoff run |
-| wake_after_reset, first conversion after pd falls with a reset pulse | at most 1 LSB | 0 LSB at 0 C and 105 C | slow | wake_reset bench, signoff run |
-| comparator_decision, 2.3 mV held through reset | at most 20 ns | 3.1 to 9.0 ns | all | comparator_speed bench, signoff run |
+| driver_illegal_code, plate distance from vcm with both controls high | at most 5 mV | 0 mV | all | driver_illegal |
+| function_applied, sine error against the applied input | at most 1 LSB | 0.31 typical, 0.54 slow, 0.51 fast | all | sine |
+| wake_after_reset, first conversion after pd falls with a reset pulse | at most 1 LSB | 0 LSB at 0 C and 105 C | slow | wake_reset |
+| overrange_recovery, +1.25 V and -1.25 V then a mid-scale level | 0 LSB | 255, 0, then 128 as settled | all | overrange |
+| levels_mismatch, device and unit-capacitor mismatch | at most 1 LSB | 0 or 1 LSB in each of 6 samples | typical | levels |
+| comparator_decision, 2.3 mV held through reset | at most 20 ns | 3.1 fast, 4.1 typical, 9.0 slow | all | comparator_speed |
+| comparator_noise, .noise estimate | at most 600 uV | 115 typical, 120 slow, 126 fast | all | comparator_noise |
+| switch_distortion, third harmonic at 437.5 kHz, differential rms | at most 1.5 mV | 0.97 typical, 0.99 slow, 0.17 fast | all | switch |
+| array_weight_error, summed weight errors, worse side | at most 15 fF | 1.54 fF | all | array_figures |
+| array_centroids, worst plate centroid from the grid centre | at most 0.5 pitch | 0.5 pitch (plate 0) | none | array_centroids |
 
-The following block figures support the rows above.
+### 2.2 Block and array figures
 
-| Figure | Result | Corner | Run |
+The following figures support the rows above.
+
+| Figure | Result | Corner | Bench |
 |---|---|---|---|
-| vcm at the first sampling edge after wake | 0.601 V at 0 C and 105 C | slow | wake bench, signoff run |
-| comparator decision, 2.3 mV at 0.45 to 0.75 V | 9.0 ns worst | slow | comparator_speed bench |
-| comparator input capacitance, evaluating / reset | 90 fF / 34 fF | typical | comparator_cin bench |
-| top-plate parasitic in reset: comparator, open switch and wiring estimate | 62 fF against a 72 fF unit, so no termination | typical | comparator_cin and switch benches |
-| sampling switch on-resistance at 0.6 V, worst over 0.05 to 1.15 V | 250 ohm, 1.11 kohm | slow | switch bench |
-| sampling switch third harmonic at 437.5 kHz | -58.5 dBc (0.67 mV) | slow | switch bench |
-| sampling switch capacitance when open | 12.5 fF | slow | switch bench |
-| plate settling to 0.05 LSB, weight 64 | 19.2 ns | slow | driver_settle bench |
-| plate offset from vcm with both controls high | 0 mV | all | driver_illegal bench, signoff run |
-| plate driver leakage, seven drivers | 3.0 nA | fast | driver_leakage bench |
-| Vcm buffer supply current, vdda and vref | 8.9 uA | typical | vcm_start bench |
+| vcm at the first sampling edge after wake | 0.602 V at 0 C, 0.602 V at 105 C | slow | wake |
+| first conversion after wake against the fourth, top-plate voltage at the first comparison | 0.003 LSB | slow | wake, wake_reset |
+| residual before the LSB decision against an ideal array, worst of 12 levels | 0.28 typical, 0.11 slow, 0.54 fast, 0.28 to 0.29 LSB over 6 mismatch samples | all | levels |
+| comparator input capacitance, reset phase | 31.3 fF (AC) | typical | array_figures |
+| sampling switch on-resistance at 0.6 V, variation over 0.05 to 1.15 V | 251 ohm, 1008 ohm | slow | switch |
+| sampling switch capacitance when open | 12.5 fF | slow | switch |
+| unit device capacitance and mean unit of the extracted array | 75.6 / 80.7 fF typical, 87.0 / 92.0 slow, 65.3 / 70.3 fast | all | array_figures |
+| c0, the double count of one unit extracted alone | 3.65 fF | all | array_figures |
+| C_p a side (array 23.4 fF, comparator, open switch, 15 fF wire estimate) | 81.3 typical, 83.0 slow, 80.0 fast (fF) | all | array_figures |
+| C_p inside C_u,eff +/- 0.4 C_u | 29.4, 25.8 and 16.1 fF of margin | all | array_figures |
+| top_p to top_n coupling in the array | 1.09 fF | all | array_figures |
+| largest single plate weight error against its budget | 0.43 of its budget (plate 0) | all | array_figures |
 
-The shortest bench of each block was also run once, outside CI, at two
-crossings of the specification's ranges: ff at 1.62 V and 105 C, and ss at
-1.62 V and 105 C (`signoff sim` with `--at`). Every block worked at both, as
-the table below shows. Crossings of the passive corners against the
-transistor corners were not run.
+### 2.3 Tolerance of the converter benches
 
-| Bench, figure | ff, 1.62 V, 105 C | ss, 1.62 V, 105 C |
-|---|---|---|
-| comparator_speed, decision_ns (wrong decisions) | 4.5 ns (0) | 6.2 ns (0) |
-| vcm_loop, phase_margin_deg | 96.5 deg | 94.2 deg |
-| vcm_start, vcm error 2 us after release | 2.4 mV | not run |
-| driver_settle, settle_ns | 12.7 ns | 17.3 ns |
-| driver_illegal, illegal_plate_error_mv | 0 mV | not run |
-| switch, ron_mid_ohm and hd3_db | 211 ohm, -62.3 dBc | 315 ohm, -60.2 dBc |
+`make convergence` ran every converter bench at slow at reltol 1e-4 and 1e-5,
+on the extracted array, on 2026-12-25. The codes agree at both settings.
+
+| Bench | Codes at 1e-4 and at 1e-5 |
+|---|---|
+| sine | the same 16 codes, fit residual 0.607 LSB at both |
+| levels | 10 140 245 115 224 94 203 73 182 52 161 31 at both |
+| wake, 0 C and 105 C | 240 240 240 240 at both |
+| wake_reset, 0 C and 105 C | 240 240 240 240 at both |
+| overrange | 255 0 128 128 at both |
+| powerdown | no codes; supply current 0.0068 uA at both |
+
+### 2.4 Crossings
+
+The shortest bench of each block was also run once, outside CI, at four
+crossings of the specification's ranges (`make crossings`, schematic blocks
+with the extracted array), and every block worked at each of them. The
+on-resistance variation stays above the plan's 250 ohm at the ss crossings,
+as at slow, and the switch's third harmonic there stays inside its share.
+
+| Bench, figure (limit) | ss, 1.62 V, 0 C | ff, 1.62 V, 105 C | ss, 1.62 V, 0 C, R and C low | ff, 1.98 V, 105 C, R and C high |
+|---|---|---|---|---|
+| comparator_speed, decision_ns (20), wrong decisions | 8.98, 0 | 4.50, 0 | 8.98, 0 | 3.08, 0 |
+| comparator_noise, uV rms (600) | 120 | 145 | 120 | 126 |
+| vcm_loop, phase margin (55 deg) | 94.1 | 96.4 | 94.1 | 96.3 |
+| vcm_start, vcm error 2 us after release (100 mV) | 0.25 mV | 1.77 mV | 0.23 mV | 1.48 mV |
+| driver_settle, settle_ns (25) and tau of the vref switch (3.5 ns) | 17.1, 2.38 | 14.3, 2.32 | 15.1, 2.09 | 15.7, 2.62 |
+| driver_illegal, mV (5) | 0 | 0 | 0 | 0 |
+| switch, third harmonic mV rms (1.5) and dBc | 0.88, -59.2 | 0.76, -60.5 | 0.77, -60.4 | 0.22, -71.3 |
+| switch, on-resistance variation (plan 250 ohm) | 1008 | 378 | 1008 | 149 |
 
 ## 3. Commands
 
@@ -112,9 +173,20 @@ make test
 ```
 
 Both need the tools of the machine image: ngspice 45 with d_cosim, Verilator,
-Icarus Verilog, the sky130A PDK under $PDK_ROOT, Python 3 with numpy, scipy and
-pytest (installed by `make deps`), and the sign-off command `signoff`.
-`.ci/run` installs the packages and runs `make test` on a clean clone.
+Icarus Verilog, Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT,
+Python 3 with numpy, scipy and pytest (installed by `make deps`), and the
+sign-off command `signoff`. Both build the control library and the array
+layout (`make build`). `.ci/run` installs the packages and runs `make test` on
+a clean clone, in about 10 minutes on 8 cores.
+
+Longer runs stay outside CI and are recorded in Section 2.
+
+| Target | Runs |
+|---|---|
+| `make convergence` | every converter bench at slow at reltol 1e-4 and 1e-5 |
+| `make crossings` | the shortest bench of each block at the four corner crossings |
+| `make blocks` | block benches that no row uses, at every corner |
+| `make layout-picture` | doc/sar_cdac_layout.png from the built layout |
 
 `signoff` is the project's sign-off and a required tool. Its last line decides:
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
