@@ -9,7 +9,6 @@ input applied at the sampling instant.
 """
 
 import argparse
-import math
 import os
 import sys
 from dataclasses import dataclass
@@ -18,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import BITS, LSB_V
-from .records import RecordError
+from .records import RecordError, parse_rows
 
 SAMPLE = "v(xadc.sample)"
 VALID = "v(valid)"
@@ -68,18 +67,7 @@ def read_waves(path, names):
     if missing:
         raise RecordError(f"{path}: no column {' '.join(missing)}")
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise RecordError(f"{path}:{number}: value is not finite")
-        rows.append(values)
+    rows = parse_rows(path, lines[1:], len(header))
     if len(rows) < 2:
         raise RecordError(f"{path}: fewer than two time points")
 

@@ -13,27 +13,33 @@ class RecordError(ValueError):
     """A record that cannot be measured."""
 
 
-def read_table(path, columns, rows=None):
-    """Read a whitespace table with a header naming exactly `columns`."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such record")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != list(columns):
-        raise RecordError(f"{path}: header is not {' '.join(columns)}")
-
-    data = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(columns):
-            raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
+def parse_rows(path, lines, width):
+    """Rows of exactly `width` finite numbers, counted from line 2 of the file."""
+    rows = []
+    for number, line in enumerate(lines, start=2):
+        fields = line.split()
+        if len(fields) != width:
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {width}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
             raise RecordError(f"{path}:{number}: not a number in {' '.join(fields)}") from None
         if not all(math.isfinite(value) for value in values):
             raise RecordError(f"{path}:{number}: value is not finite")
-        data.append(values)
+        rows.append(values)
+    return rows
 
+
+def read_table(path, columns, rows=None):
+    """Read a whitespace table with a header naming exactly `columns`."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].split() != list(columns):
+        raise RecordError(f"{path}: header is not {' '.join(columns)}")
+
+    data = parse_rows(path, lines[1:], len(columns))
     if rows is not None and len(data) != rows:
         raise RecordError(f"{path}: {len(data)} rows, expected {rows}")
     if not data:
