@@ -214,8 +214,7 @@ cwire_sample sample_drive vssa 10f
 * Run and measurements
 * ------------------------------------------------------------------------------
 * At slow, reltol 1e-4 and 1e-5 gave every level within 0.001 LSB of each
-* other, on the schematic (max_error_lsb 0.101 and 0.102) and on the first
-* extracted array (0.657 and 0.657).
+* other on the extracted array (max_error_lsb 0.1049 and 0.1051).
 .options reltol=1e-4
 
 .control
