@@ -178,8 +178,8 @@ def grid_pitch(values):
 def measure(devices):
     """Offset of every plate centroid from the grid centre, in pitches.
 
-    The unit size is the most common MIM size; other sizes (the termination)
-    lie outside the grid and are left out. The grid centre is the middle of
+    The unit size is the most common MIM size, and a MIM of another size
+    beside the grid is left out. The grid centre is the middle of
     the units' extent, dummy ring included.
     """
     size = Counter((d.width, d.length) for d in devices).most_common(1)[0][0]

@@ -57,7 +57,7 @@ def grid(table):
     return cells
 
 
-def ext_text(table, termination=True):
+def ext_text(table, termination=False):
     lines = [HEADER]
     for (c, r), plate in grid(table).items():
         if plate == "s":
@@ -125,9 +125,9 @@ def test_worst_is_taken_over_both_sides_and_axes():
     assert worst == "n0"
 
 
-def test_termination_is_left_out_of_the_grid():
-    with_term, _ = measure(parse_ext(ext_text(PLACEMENT)))
-    without, _ = measure(parse_ext(ext_text(PLACEMENT, termination=False)))
+def test_a_smaller_mim_beside_the_grid_is_left_out():
+    with_term, _ = measure(parse_ext(ext_text(PLACEMENT, termination=True)))
+    without, _ = measure(parse_ext(ext_text(PLACEMENT)))
     assert with_term == without
 
 
