@@ -209,8 +209,9 @@ while the third harmonic at 437.5 kHz stays at -58.5 dBc (0.67 mV).
 
 With the simulator error of 6.1 removed, the switch was judged again at reltol
 1e-4 against three larger gates that meet the plan's flatness target (under
-250 ohm of on-resistance variation at slow). The table lists the sine at slow
-and the levels bench at slow and typical, each on the schematic array.
+250 ohm of on-resistance variation at slow). The table lists ``signoff sim``
+runs of the sine bench at slow and the levels bench at slow and typical, each
+with the schematic array, and of the switch bench at slow.
 
 .. list-table::
    :header-rows: 1
@@ -330,7 +331,8 @@ the axis, which miss the coupling that same-side neighbours give an inner
 unit. Each such unit's top plate is widened towards its own strip by a width
 taken from a table keyed by its neighbours. The widths were fitted to Magic's
 extraction and are a calibration of that extractor. The final sum is 1.54 fF,
-every plate inside its own budget.
+every plate inside its own budget (array_figures bench on the extracted
+array, CI run of 2026-12-25).
 
 7.5 Top-plate parasitic twice the unit
 --------------------------------------
@@ -347,7 +349,8 @@ than on the substrate, and the top_p crossing was moved off the spares. Rails
 in alternate gaps only (44.7 fF to the substrate) and narrower bars
 (2.5 fF more) were tried first and made it worse, because neighbouring wires
 shield each other in Magic's fringe model. The array now adds 23.4 fF to top_p
-and 23.7 fF to top_n, and C_p is 80 to 83 fF over the corners.
+and 23.7 fF to top_n, and C_p is 80 to 83 fF over the corners (array_figures
+bench on the extracted array, CI run of 2026-12-25).
 
 7.6 Trim and landing-pad rules
 ------------------------------
