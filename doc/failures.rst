@@ -337,7 +337,8 @@ array, CI run of 2026-12-25).
 7.5 Top-plate parasitic twice the unit
 --------------------------------------
 
-The first drawing put about 55 fF on each top plate from the array alone
+In the array_figures and array_levels benches on its extraction, the first
+drawing put about 55 fF on each top plate from the array alone
 (32.6 fF to the substrate, 21 fF to vssa) and the planned 3 x 3 um termination
 another 21 fF, so C_p was 133 fF at typical against a mean unit of 80 fF and
 outside its window at every corner. array_levels read 1.11 LSB at fast. The
