@@ -234,11 +234,41 @@ def test_sine_histogram_of_an_ideal_quantiser():
     assert figures.worst_inl < 0.1
 
 
-def test_code_density_refuses_a_missing_code_or_short_record():
+def test_missing_code_in_a_sine_histogram_reads_minus_one():
+    count = 2 ** 16
+    n = np.arange(count)
+    volts = 1.25 * np.sin(2 * np.pi * 4093 * n / count + 0.1)
+    codes = quantise(volts)
+    codes = np.where(codes == 131, 130, codes)
+    figures = code_density(codes, stimulus="sine")
+    assert figures.missing_codes == [131]
+    assert figures.dnl[129] == pytest.approx(1.0, abs=0.1)
+
+
+@pytest.mark.parametrize("missing", [77, 200])
+def test_missing_code_in_a_long_ramp_reads_minus_one(missing):
     codes = ramp_codes()
-    with pytest.raises(RecordError, match="never occurs"):
-        code_density(codes[codes != 77])
-    with pytest.raises(RecordError):
+    figures = code_density(codes[codes != missing])
+    assert figures.dnl[missing - 1] == -1.0
+    assert figures.missing_codes == [missing]
+    assert figures.worst_dnl == pytest.approx(1.0, abs=0.05)
+    others = np.delete(figures.dnl, missing - 1)
+    assert np.max(np.abs(others)) < 0.05
+    # the missing code's share goes to the others, so INL steps by one LSB there
+    assert figures.inl[missing - 1] - figures.inl[missing - 2] == pytest.approx(-1.0, abs=0.05)
+
+
+def test_code_density_refuses_a_short_or_partial_record():
+    codes = ramp_codes()
+    with pytest.raises(RecordError, match="on average"):
         code_density(np.arange(256))
+    with pytest.raises(RecordError, match="on average"):
+        code_density(ramp_codes(hits_per_code=3))
+    with pytest.raises(RecordError, match="end codes"):
+        code_density(codes[codes < 255])
+    with pytest.raises(RecordError, match="end codes"):
+        code_density(codes[codes > 0])
     with pytest.raises(RecordError):
         code_density(codes, stimulus="triangle")
+    with pytest.raises(RecordError):
+        code_density(np.where(codes == 100, 256, codes))
