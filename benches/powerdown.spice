@@ -36,8 +36,13 @@ set num_threads=1
 * timepoints; the analog default of 7 is restored.
 set xtrtol=7
 option reltol=$&tolerance
-save i(vsupply_a) i(vreference) v(xadc.xcore.vcm) v(clk)
+save i(vsupply_a) i(vreference) v(xadc.xcore.vcm) v(clk) v(pd)
 tran 1n 8u 0 10n
+
+set wr_singlescale
+set wr_vecnames
+wrdata powerdown_waves.txt i(vsupply_a) i(vreference) v(xadc.xcore.vcm) v(clk) v(pd)
+
 let t_from = 8u - window
 meas tran i_analog avg i(vsupply_a) from=$&t_from to=8u
 meas tran i_reference avg i(vreference) from=$&t_from to=8u

@@ -32,7 +32,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata wake_waves.txt v(xadc.sample) v(valid) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3)
 + v(dout2) v(dout1) v(dout0) v(inp_source) v(inn_source)
-+ v(xadc.comp_clk) v(xadc.xcore.top_p) v(xadc.xcore.top_n)
++ v(xadc.comp_clk) v(xadc.xcore.top_p) v(xadc.xcore.top_n) v(xadc.xcore.vcm)
 
 * The first falling edge of sample ends the first tracking after release.
 let threshold = 0.5 * supply
