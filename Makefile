@@ -8,12 +8,12 @@ PYTHON  ?= python3
 RTL     := rtl/sar_control.sv rtl/sar_adc8_cosim.sv
 COSIM   := build/logic/sar_adc8_cosim.so
 
-.PHONY: all deps build logic netlists layout layout-picture sim test pytest signoff switch blocks crossings convergence clean
+.PHONY: all deps build logic netlists layout layout-picture sim test pytest signoff switch blocks crossings convergence datasheet-plots clean
 
 all: build
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 build: logic netlists layout
 
@@ -114,6 +114,16 @@ crossings: netlists layout
 	        signoff sim $(CROSSINGS) $$bench --corner $$corner --out build/signoff/crossings.$$bench.$$corner || status=1; \
 	    done; \
 	done; exit $$status
+
+# Datasheet curves from the wake and powerdown benches and the model's
+# records, outside CI. PARTS="wake powerdown" draws the transistor curves alone.
+PARTS           ?= wake powerdown spectrum linearity agreement
+MODEL_RUN       ?=
+AGREEMENT_TABLE ?=
+
+datasheet-plots: deps build
+	$(PYTHON) tools/plot_datasheet.py --parts $(PARTS) \
+	    $(if $(MODEL_RUN),--model-run $(MODEL_RUN)) $(if $(AGREEMENT_TABLE),--agreement $(AGREEMENT_TABLE))
 
 clean:
 	rm -rf build
