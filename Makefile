@@ -5,7 +5,7 @@
 CONFIG  := signoff/sar_adc8.toml
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON  ?= python3
-RTL     := rtl/sar_control.sv rtl/sar_adc8_cosim.sv
+RTL     := rtl/sar_clock_gate.sv rtl/sar_control.sv rtl/sar_adc8_cosim.sv
 COSIM   := build/logic/sar_adc8_cosim.so
 
 .PHONY: all deps build logic netlists layout layout-picture sim test pytest signoff switch blocks crossings convergence datasheet-plots clean

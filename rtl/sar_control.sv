@@ -28,7 +28,7 @@ module sar_control #(
   localparam int unsigned WAKE_LAST = START_CYCLES - 4;
 
   // ---------------------------------------------------------------------------
-  // Reset and power-down synchronisers
+  // Reset and power-down synchronisers, free clock
   // ---------------------------------------------------------------------------
   // Reset is the powered-down state, synchroniser included, so leaving reset
   // with pd low always runs the whole wake-up sequence.
@@ -56,23 +56,44 @@ module sar_control #(
   end
 
   // ---------------------------------------------------------------------------
+  // Clock gates
+  // ---------------------------------------------------------------------------
+  // The conversion clock runs until the edge after pd_sync rises, which puts
+  // the sequencer to sleep and clears valid, and restarts once pd_sync falls.
+  phase_t phase;
+  logic   conversion_enable;
+  logic   conversion_clk;
+  logic   comp_enable;
+
+  assign conversion_enable = !pd_sync || phase != SLEEP;
+
+  sar_clock_gate conversion_gate (
+    .clk       (clk),
+    .enable    (conversion_enable),
+    .gated_clk (conversion_clk)
+  );
+
+  // comp_enable changes on falling edges, while the gate's latch is open
+  sar_clock_gate comparator_gate (
+    .clk       (clk),
+    .enable    (comp_enable),
+    .gated_clk (comp_clk)
+  );
+
+  // ---------------------------------------------------------------------------
   // Phase and cycle counter, rising edge
   // ---------------------------------------------------------------------------
-  phase_t     phase;
   logic [4:0] count;
-  logic       vcm_off;
   logic [7:0] result;
 
-  always_ff @(posedge clk or negedge reset_sync_n) begin
+  always_ff @(posedge conversion_clk or negedge reset_sync_n) begin
     if (!reset_sync_n) begin
-      phase   <= SLEEP;
-      count   <= '0;
-      vcm_off <= 1'b1;
-      dout    <= '0;
-      valid   <= 1'b0;
+      phase <= SLEEP;
+      count <= '0;
+      dout  <= '0;
+      valid <= 1'b0;
     end else begin
-      valid   <= 1'b0;
-      vcm_off <= pd_sync && phase == SLEEP;
+      valid <= 1'b0;
 
       if (pd_sync) begin
         phase <= SLEEP;
@@ -106,13 +127,29 @@ module sar_control #(
   end
 
   // ---------------------------------------------------------------------------
-  // Decisions and plate moves, falling edge
+  // Buffer controls, free clock
   // ---------------------------------------------------------------------------
-  logic       running;
-  logic       track_end;
-  logic       comp_enable;
-  logic [6:0] up_reg, down_reg;
+  // vcm is pulled low only from the second edge after pd_sync rises, once the
+  // plates have returned to vcm on the falling edge between them.
+  always_ff @(posedge clk or negedge reset_sync_n) begin
+    if (!reset_sync_n) begin
+      vcm_pd <= 1'b1;
+      wake   <= 1'b0;
+    end else begin
+      vcm_pd <= pd_sync && phase == SLEEP;
+      wake   <= !pd_sync && (phase == SLEEP
+                             || (phase == WAKEUP && count < 5'(WAKE_CYCLES - 1)));
+    end
+  end
 
+  // ---------------------------------------------------------------------------
+  // Sampling, decisions and plate moves, falling edge
+  // ---------------------------------------------------------------------------
+  // Tracking runs from the falling edge of cycle 15 to that of cycle 7. The LSB
+  // is captured on the same edge that closes the sampling switches and returns
+  // the plates, as every other bit is, because the comparator's output latch
+  // holds the decision while the comparator resets.
+  logic running;
   assign running = phase == RUN && !pd_sync;
 
   // An unresolved comparator (both outputs low) is read as a 0 decision.
@@ -124,52 +161,34 @@ module sar_control #(
   assign bit_index   = 3'd7 - count[2:0];
   assign plate_index = bit_index - 3'd1;
 
-  always_ff @(negedge clk or negedge reset_sync_n) begin
+  always_ff @(negedge conversion_clk or negedge reset_sync_n) begin
     if (!reset_sync_n) begin
-      track_end   <= 1'b0;
+      sample      <= 1'b1;
       comp_enable <= 1'b0;
-      up_reg      <= '0;
-      down_reg    <= '0;
+      plate_up    <= '0;
+      plate_down  <= '0;
       result      <= '0;
     end else if (!running) begin
-      track_end   <= 1'b0;
+      sample      <= 1'b1;
       comp_enable <= 1'b0;
-      up_reg      <= '0;
-      down_reg    <= '0;
+      plate_up    <= '0;
+      plate_down  <= '0;
     end else begin
-      track_end   <= count >= 5'd7;
+      sample      <= count < 5'd7 || count == 5'd15;
       comp_enable <= count >= 5'd7 && count <= 5'd14;
-
-      if (count == 5'd0) begin
-        up_reg   <= '0;
-        down_reg <= '0;
-      end
 
       // Bit 7 is decided at cycle 8 and moves plate pair 6, and so on down.
       if (count >= 5'd8) begin
         result[bit_index] <= decision;
-        if (count <= 5'd14) begin
-          up_reg[plate_index]   <= !decision;
-          down_reg[plate_index] <= decision;
+        if (count == 5'd15) begin
+          plate_up   <= '0;
+          plate_down <= '0;
+        end else begin
+          plate_up[plate_index]   <= !decision;
+          plate_down[plate_index] <= decision;
         end
       end
     end
   end
-
-  // ---------------------------------------------------------------------------
-  // Outputs
-  // ---------------------------------------------------------------------------
-  // Plates return to vcm at the rising edge of cycle 0, before the falling
-  // edge clears their registers.
-  logic plates_live;
-  assign plates_live = running && count != 5'd0;
-
-  assign sample     = !running || count == 5'd0 || !track_end;
-  assign comp_clk   = clk && comp_enable && !pd_sync;
-  assign plate_up   = up_reg & {7{plates_live}};
-  assign plate_down = down_reg & {7{plates_live}};
-  assign vcm_pd     = vcm_off && pd_sync;
-  assign wake       = !pd_sync && (phase == SLEEP
-                                   || (phase == WAKEUP && count < 5'(WAKE_CYCLES - 1)));
 
 endmodule

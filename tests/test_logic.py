@@ -8,7 +8,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "tests/logic/tb_sar_control.sv", ROOT / "rtl/sar_control.sv"]
+SOURCES = [ROOT / "tests/logic/tb_sar_control.sv", ROOT / "rtl/sar_clock_gate.sv", ROOT / "rtl/sar_control.sv"]
 
 
 def test_control_sequence(tmp_path):

@@ -87,6 +87,13 @@ module tb_sar_control;
     if (valid_rise > 0 && ($time - valid_rise > PERIOD + 1 || $time - valid_rise < PERIOD - 1))
       fail("valid pulse not one period long");
 
+  // comp_clk pulses are whole high phases, power-down included
+  time comp_clk_rise = 0;
+  always @(posedge comp_clk) comp_clk_rise = $time;
+  always @(negedge comp_clk)
+    if ($time - comp_clk_rise < PERIOD / 2 - 1)
+      fail("comp_clk pulse shorter than half a period");
+
   // ---------------------------------------------------------------------------
   // Helpers
   // ---------------------------------------------------------------------------
@@ -103,9 +110,11 @@ module tb_sar_control;
     end
   endtask
 
-  // Cycle 0 of a conversion is the rising edge at which sample rises.
+  // Sampling starts on the falling edge of cycle 15, half a cycle ahead of
+  // cycle 0.
   task automatic wait_cycle_zero();
     @(posedge sample);
+    @(posedge clk);
   endtask
 
   int start_edges;
@@ -136,6 +145,7 @@ module tb_sar_control;
     @(posedge clk);
     if (!wake && !dut.pd_sync) fail("no wake after reset");
     cycles(4);
+    #1;
     if (!wake) fail("wake not asserted after reset release");
     if (sample !== 1'b1) fail("sampling switches open during wake-up");
 
@@ -144,7 +154,7 @@ module tb_sar_control;
     expected  = ideal_code(input_lsb);
     wait_valid(100, seen);
     if (!seen) fail("no valid after reset and wake-up");
-    count_before = valid_count;
+    #1 count_before = valid_count;
     cycles(16 * 6);
     #2;
     if (valid_count - count_before != 6)

@@ -212,13 +212,17 @@ The macro has the following pins.
 
 ## 5. Timing
 
-A conversion takes 16 cycles of 62.5 ns. Tracking runs from the rising edge of
-cycle 0 to the falling edge of cycle 7. Bits 7 to 0 are decided on the rising
-edges of cycles 8 to 15 and captured on the falling edges, where plate pairs 6
-to 0 move. The result is published with valid at the next cycle 0. After pd
-falls, wake is high for 16 cycles and cycle 0 of the first conversion comes 32
-rising edges after the edge at which pd fell. A conversion cut short by pd or
-rst_n publishes nothing, and dout keeps the last completed code.
+A conversion takes 16 cycles of 62.5 ns. Tracking runs for 500 ns, from the
+falling edge of cycle 15 of the previous conversion, where the LSB is captured
+and the plates return to vcm, to the falling edge of cycle 7. Bits 7 to 0 are
+decided on the rising edges of cycles 8 to 15 and captured on the falling
+edges, where plate pairs 6 to 0 move. The result is published with valid at
+the next cycle 0. Every analog control is driven by a flip-flop or a
+clock-gating cell, and the conversion and comparator clocks stop in
+power-down. After pd falls, the buffer is released and wake is high for 16
+cycles from the third rising edge, and cycle 0 of the first conversion comes
+32 rising edges after the edge at which pd fell. A conversion cut short by pd
+or rst_n publishes nothing, and dout keeps the last completed code.
 
 ## 6. Documents
 
