@@ -70,7 +70,12 @@ class Run:
 
     def caption(self, bench):
         return (f"{TRANSISTOR_VIEW}; {bench} bench, {self.corner}, "
-                f"{self.supply:g} V, {self.temperature:g} C; run {self.folder}")
+                f"{self.supply:g} V, {self.temperature:g} C; run {shown(self.folder)}")
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
 # ------------------------------------------------------------------------------
@@ -418,14 +423,14 @@ def model_record(args, name):
 
 def spectrum_part(args):
     codes = model_record(args, MODEL_SINE_RECORD)
-    result = plot_spectrum(codes, f"model; {MODEL_SINE_RECORD} of run {args.model_run}",
+    result = plot_spectrum(codes, f"model; {MODEL_SINE_RECORD} of run {shown(args.model_run)}",
                            args.out / "datasheet_spectrum.png")
     print(f"spectrum: sndr_db = {result.sndr_db:.2f}, sfdr_db = {result.sfdr_db:.2f}, enob = {result.enob:.3f}")
 
 
 def linearity_part(args):
     codes = model_record(args, MODEL_RAMP_RECORD)
-    result = plot_linearity(codes, f"model; {MODEL_RAMP_RECORD} of run {args.model_run}",
+    result = plot_linearity(codes, f"model; {MODEL_RAMP_RECORD} of run {shown(args.model_run)}",
                             args.out / "datasheet_linearity.png")
     print(f"linearity: worst_dnl_lsb = {result.worst_dnl:.3f}, worst_inl_lsb = {result.worst_inl:.3f}")
 
@@ -434,7 +439,7 @@ def agreement_part(args):
     if args.agreement is None:
         raise DatasheetError("no agreement table given (--agreement), so the model cannot be set against the transistors")
     codes = read_agreement(args.agreement)
-    plot_agreement(codes, f"model against schematic blocks with extracted array; table {args.agreement}",
+    plot_agreement(codes, f"model against schematic blocks with extracted array; table {shown(args.agreement)}",
                    args.out / "datasheet_agreement.png")
     corner, conversion, difference = worst_disagreement(codes)
     print(f"agreement: worst {difference:+d} LSB at {corner}, conversion {conversion}")
