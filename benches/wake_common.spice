@@ -14,6 +14,11 @@ vclock     clock_source 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
 
 .csparam release = {t_release}
 
+* A long sleep leaves vcm, its decoupling and the bottom plates at vssa, and
+* the short sleep of this run cannot discharge them through the weak
+* pull-down, so the run starts from them discharged.
+.ic v(xadc.xcore.vcm)=0
+
 * ------------------------------------------------------------------------------
 * Run and measurements
 * ------------------------------------------------------------------------------
