@@ -60,6 +60,19 @@ Deck parameters such as ``vdd`` are not vectors in an ngspice control block,
 and ``>`` there redirects output to a file. The benches pass parameters with
 ``.csparam`` and compare with ``gt``.
 
+2.2 Wake bench released with vcm still charged
+----------------------------------------------
+
+The wake benches started from an operating point with vcm near 0.6 V and
+released pd after 1.28 us of sleep, so vcm was still at 0.22 V at release
+(datasheet wake run at slow, 0 C) instead of at vssa, and the wake row was
+judged on an easier case than a long sleep. The benches now start with vcm,
+its decoupling and the bottom plates discharged (``.ic`` on vcm). vcm is then
+at -0.05 V at release, after the kick of the top plates when the sampling
+switches first close, and the first conversion still reads its settled code
+(0 LSB, 0.002 LSB below the code, vcm 0.602 V at the first sampling edge;
+wake bench at slow, 0 C, schematic blocks with the extracted array).
+
 3. Vcm buffer
 =============
 
