@@ -1,0 +1,208 @@
+# ------------------------------------------------------------------------------
+# model_bench.py  Command benches of the converter model
+# ------------------------------------------------------------------------------
+"""Model benches at one corner, parameterised from their own block runs.
+
+    sine     coherent near-Nyquist spectrum and ramp code density of the model
+    levels   the transistor levels deck, then the model on the same 12 levels
+    compare  the transistor sine deck, then the model on the same 16 samples
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import FULL_SCALE_V
+from .conversions import DOUT, INPUTS, SAMPLE, VALID, measure, read_conversions, read_waves
+from .linearity import code_density
+from .model import ModelError, Pwl, Sine, ramp, run_model, write_parameters
+from .model_blocks import block_parameters, deck_overrides, environment_path, plain_deck, run_spice
+from .records import RecordError
+from .sinefit import fit_sine
+from .spectrum import analyse
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS_DECK = ROOT / "benches" / "levels.spice"
+SINE_DECK = ROOT / "benches" / "sine.spice"
+
+# Spectrum: 1791 periods in 4096 conversions, about 437 kHz at 1 MS/s
+RECORD = 4096
+CYCLES = 1791
+AMPLITUDE_V = FULL_SCALE_V / 2 * 10 ** (-0.5 / 20)
+PHASE = 0.3
+
+# Code density: a ramp of 8192 conversions across 1.025 full scales
+RAMP = 8192
+RAMP_START_S = 2.5e-6
+
+# The transistor sine deck: 16 conversions of 437.5 kHz at -0.5 dBFS
+DECK_SINE_HZ = 437.5e3
+DECK_CONVERSIONS = 16
+SAMPLING_SKEW_S = 5e-9
+
+
+# ------------------------------------------------------------------------------
+# Shared steps
+# ------------------------------------------------------------------------------
+def out_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def supply():
+    if "SIGNOFF_VDD" not in os.environ:
+        raise ModelError("SIGNOFF_VDD is not set")
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def model_parameters(folder):
+    """Block runs at the corner, and the parameter file that they give."""
+    blocks = block_parameters(folder / "blocks")
+    write_parameters(folder / "model_parameters.txt", blocks.parameters)
+    return blocks
+
+
+def run_deck(deck, folder, name):
+    """A transistor deck of the project at the corner, as signoff assembles it."""
+    header = environment_path("SIGNOFF_HEADER")
+    netlist = environment_path("SIGNOFF_NETLIST")
+    text = plain_deck(deck, header, netlist, deck_overrides(deck))
+    run_spice(text, folder, name)
+
+
+def stimulus_from_waves(waves, limit=None):
+    """The applied differential input as a PWL through the record's corners."""
+    time = waves["time"]
+    level = waves[INPUTS[0]] - waves[INPUTS[1]]
+    if limit is not None:
+        keep = time <= limit
+        time, level = time[keep], level[keep]
+    slope = np.diff(level) / np.diff(time)
+    bends = np.flatnonzero(np.abs(np.diff(slope)) > 1e-3 * (np.abs(slope[1:]) + np.abs(slope[:-1])) + 1.0)
+    index = np.unique(np.concatenate([[0], bends + 1, [time.size - 1]]))
+    return Pwl(tuple(time[index]), tuple(level[index]))
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def print_codes(label, times, inputs, codes, others=None):
+    for index, (time, volts, code) in enumerate(zip(times, inputs, codes)):
+        other = "" if others is None else f", transistors {others[index]:3d}"
+        print(f"{label} at {time * 1e6:8.4f} us: input {volts:+.5f} V, code {code:3d}{other}")
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+def bench_sine(folder):
+    blocks = model_parameters(folder)
+    parameters = blocks.parameters
+
+    sine = Sine(AMPLITUDE_V, CYCLES / RECORD * 1e6, PHASE)
+    record = run_model(folder / "sine", parameters, sine, RECORD)
+    if not np.allclose(np.diff(record.sample_s), 1e-6, rtol=0, atol=1e-12):
+        raise ModelError("model samples are not evenly spaced at 1 us")
+    spectrum = analyse(record.code, signal_bin=CYCLES)
+
+    density = run_model(folder / "ramp", parameters, ramp(RAMP, RAMP_START_S), RAMP)
+    linearity = code_density(density.code, stimulus="ramp")
+
+    figures = {
+        "sndr_db": spectrum.sndr_db,
+        "sfdr_db": spectrum.sfdr_db,
+        "enob_bits": spectrum.enob,
+        "inl_lsb": linearity.worst_inl,
+        "dnl_lsb": linearity.worst_dnl,
+        "missing_codes": len(linearity.missing_codes),
+        "conversions_sine": RECORD,
+        "conversions_ramp": RAMP,
+    }
+    figures.update(blocks.figures)
+    print_figures(figures)
+
+
+def bench_levels(folder):
+    run_deck(LEVELS_DECK, folder / "levels", "levels")
+    figures, transistors = measure("levels", folder / "levels", supply())
+    print_codes("conversion", transistors.sample_s, transistors.input_v, transistors.code)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+    blocks = model_parameters(folder)
+    waves = read_waves(folder / "levels" / "levels_waves.txt", INPUTS)
+    record = run_model(folder / "model", blocks.parameters, stimulus_from_waves(waves),
+                       transistors.code.size)
+    compare_instants(record.sample_s, transistors.sample_s)
+    print_codes("model", record.sample_s, record.input_v, record.code, transistors.code)
+    model_figures = {
+        "model_difference_lsb": int(np.max(np.abs(record.code - transistors.code))),
+        "model_max_error_lsb": int(np.max(np.abs(record.code - transistors.ideal))),
+    }
+    model_figures.update({f"model_{name}": value for name, value in blocks.figures.items()})
+    print_figures(model_figures)
+
+
+def bench_compare(folder):
+    run_deck(SINE_DECK, folder / "sine", "sine")
+    waves = read_waves(folder / "sine" / "sine_waves.txt", (SAMPLE, VALID) + INPUTS + DOUT)
+    transistors = read_conversions(waves, supply(), DECK_CONVERSIONS)
+    applied = fit_sine(transistors.sample_s, transistors.input_v, DECK_SINE_HZ)
+    if applied.worst_residual > 1e-4:
+        raise ModelError("the sine deck's input is not a sine at its frequency")
+
+    blocks = model_parameters(folder)
+    sine = Sine(applied.amplitude, DECK_SINE_HZ, applied.phase)
+    record = run_model(folder / "model", blocks.parameters, sine, DECK_CONVERSIONS)
+    compare_instants(record.sample_s, transistors.sample_s)
+
+    difference = record.code - transistors.code
+    table = ["corner sample_s input_v transistor_code model_code difference_lsb"]
+    corner = os.environ.get("SIGNOFF_CORNER", "none")
+    for time, volts, code, model in zip(transistors.sample_s, transistors.input_v,
+                                         transistors.code, record.code):
+        table.append(f"{corner} {time:.9e} {volts:+.6f} {code:d} {model:d} {model - code:+d}")
+    (folder / "model_compare.txt").write_text("\n".join(table) + "\n")
+
+    print_codes("model", record.sample_s, record.input_v, record.code, transistors.code)
+    figures = {
+        "compare_difference_lsb": int(np.max(np.abs(difference))),
+        "compare_mean_difference_lsb": float(np.mean(difference)),
+        "compare_rms_difference_lsb": float(np.sqrt(np.mean(difference ** 2.0))),
+    }
+    figures.update(blocks.figures)
+    print_figures(figures)
+
+
+def compare_instants(model, transistors):
+    """The model must sample where the transistor deck did, to within a few ns."""
+    if model.size != transistors.size:
+        raise ModelError(f"{model.size} model conversions against {transistors.size}")
+    skew = np.max(np.abs(np.asarray(model) - np.asarray(transistors)))
+    if skew > SAMPLING_SKEW_S:
+        raise ModelError(f"model and transistors sample {skew * 1e9:.3g} ns apart")
+
+
+BENCHES = {"sine": bench_sine, "levels": bench_levels, "compare": bench_compare}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    try:
+        BENCHES[args.bench](out_folder())
+    except (ModelError, RecordError, OSError) as error:
+        print(f"model {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
