@@ -8,7 +8,7 @@ PYTHON  ?= python3
 RTL     := rtl/sar_clock_gate.sv rtl/sar_control.sv rtl/sar_adc8_cosim.sv
 COSIM   := build/logic/sar_adc8_cosim.so
 
-.PHONY: all deps build logic netlists layout layout-picture sim test pytest signoff switch blocks crossings convergence datasheet-plots clean
+.PHONY: all deps build logic netlists layout layout-picture sim test pytest signoff switch blocks crossings convergence model-compare datasheet-plots clean
 
 all: build
 
@@ -102,6 +102,19 @@ convergence: build
 	    signoff sim $(CONFIG) $$bench --corner slow --at tolerance=1e-4,1e-5 \
 	        --samples 0 -j 2 --out build/signoff/convergence.$$bench || status=1; \
 	done; exit $$status
+
+# Model against transistors on the sine deck's 16 conversions at every
+# corner, outside CI. The table has the columns corner, conversion,
+# transistor and model.
+COMPARE_CORNERS := typical slow fast
+COMPARE_TABLE   := build/model_compare.txt
+
+model-compare: build
+	@status=0; for corner in $(COMPARE_CORNERS); do \
+	    signoff sim $(CONFIG) model_compare --corner $$corner --samples 0 \
+	        --out build/signoff/model_compare.$$corner || status=1; \
+	done; test $$status = 0 && $(PYTHON) -m adcmeas.model_bench table $(COMPARE_TABLE) \
+	    $(foreach corner,$(COMPARE_CORNERS),build/signoff/model_compare.$(corner)/spec/model_compare/$(corner)/model_compare.txt)
 
 # Shortest bench of each block at the corner crossings, outside CI
 CROSSINGS         := crossings/sar_adc8_crossings.toml

@@ -6,6 +6,7 @@
     sine     coherent near-Nyquist spectrum and ramp code density of the model
     levels   the transistor levels deck, then the model on the same 12 levels
     compare  the transistor sine deck, then the model on the same 16 samples
+    table    gathers the compare tables of several corners into one file
 """
 
 import argparse
@@ -42,6 +43,7 @@ RAMP_START_S = 2.5e-6
 DECK_SINE_HZ = 437.5e3
 DECK_CONVERSIONS = 16
 SAMPLING_SKEW_S = 5e-9
+COMPARE_COLUMNS = ("corner", "conversion", "transistor", "model")
 
 
 # ------------------------------------------------------------------------------
@@ -114,6 +116,10 @@ def bench_sine(folder):
     density = run_model(folder / "ramp", parameters, ramp(RAMP, RAMP_START_S), RAMP)
     linearity = code_density(density.code, stimulus="ramp")
 
+    # one code a line, for the datasheet's curves
+    for name, codes in (("model_sine_codes.txt", record.code), ("model_ramp_codes.txt", density.code)):
+        (folder / name).write_text("".join(f"{code:d}\n" for code in codes))
+
     figures = {
         "sndr_db": spectrum.sndr_db,
         "sfdr_db": spectrum.sfdr_db,
@@ -163,11 +169,10 @@ def bench_compare(folder):
     compare_instants(record.sample_s, transistors.sample_s)
 
     difference = record.code - transistors.code
-    table = ["corner sample_s input_v transistor_code model_code difference_lsb"]
+    table = [" ".join(COMPARE_COLUMNS)]
     corner = os.environ.get("SIGNOFF_CORNER", "none")
-    for time, volts, code, model in zip(transistors.sample_s, transistors.input_v,
-                                         transistors.code, record.code):
-        table.append(f"{corner} {time:.9e} {volts:+.6f} {code:d} {model:d} {model - code:+d}")
+    for index, (code, model) in enumerate(zip(transistors.code, record.code)):
+        table.append(f"{corner} {index} {code:d} {model:d}")
     (folder / "model_compare.txt").write_text("\n".join(table) + "\n")
 
     print_codes("model", record.sample_s, record.input_v, record.code, transistors.code)
@@ -189,15 +194,41 @@ def compare_instants(model, transistors):
         raise ModelError(f"model and transistors sample {skew * 1e9:.3g} ns apart")
 
 
+def gather_tables(output, tables):
+    """One table of the compare runs, each corner's rows under one header."""
+    rows = []
+    for path in tables:
+        path = Path(path)
+        if not path.is_file():
+            raise ModelError(f"{path}: no such table")
+        lines = path.read_text().splitlines()
+        if not lines or lines[0].split() != list(COMPARE_COLUMNS):
+            raise ModelError(f"{path}: header is not {' '.join(COMPARE_COLUMNS)}")
+        body = [line for line in lines[1:] if line.strip()]
+        if len(body) != DECK_CONVERSIONS or any(len(line.split()) != len(COMPARE_COLUMNS) for line in body):
+            raise ModelError(f"{path}: expected {DECK_CONVERSIONS} rows of {len(COMPARE_COLUMNS)} fields")
+        rows += body
+    if not rows:
+        raise ModelError("no compare tables given")
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text("\n".join([" ".join(COMPARE_COLUMNS)] + rows) + "\n")
+
+
 BENCHES = {"sine": bench_sine, "levels": bench_levels, "compare": bench_compare}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=sorted(BENCHES) + ["table"])
+    parser.add_argument("paths", nargs="*", help="table: the output, then each corner's table")
     args = parser.parse_args(argv)
     try:
-        BENCHES[args.bench](out_folder())
+        if args.bench == "table":
+            if len(args.paths) < 2:
+                raise ModelError("table needs an output and at least one corner's table")
+            gather_tables(args.paths[0], args.paths[1:])
+        else:
+            BENCHES[args.bench](out_folder())
     except (ModelError, RecordError, OSError) as error:
         print(f"model {args.bench}: {error}", file=sys.stderr)
         return 1
