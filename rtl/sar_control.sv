@@ -129,14 +129,17 @@ module sar_control #(
   // ---------------------------------------------------------------------------
   // Buffer controls, free clock
   // ---------------------------------------------------------------------------
-  // vcm is pulled low only from the second edge after pd_sync rises, once the
-  // plates have returned to vcm on the falling edge between them.
+  // vcm is pulled low on the first edge after the plates have returned to vcm.
+  // It follows a falling-edge flag rather than the phase, so it still rises
+  // within 4 edges of pd when the synchroniser catches pd one edge late.
+  logic plates_idle;
+
   always_ff @(posedge clk or negedge reset_sync_n) begin
     if (!reset_sync_n) begin
       vcm_pd <= 1'b1;
       wake   <= 1'b0;
     end else begin
-      vcm_pd <= pd_sync && phase == SLEEP;
+      vcm_pd <= pd_sync && plates_idle;
       wake   <= !pd_sync && (phase == SLEEP
                              || (phase == WAKEUP && count < 5'(WAKE_CYCLES - 1)));
     end
@@ -167,13 +170,16 @@ module sar_control #(
       comp_enable <= 1'b0;
       plate_up    <= '0;
       plate_down  <= '0;
+      plates_idle <= 1'b1;
       result      <= '0;
     end else if (!running) begin
       sample      <= 1'b1;
       comp_enable <= 1'b0;
       plate_up    <= '0;
       plate_down  <= '0;
+      plates_idle <= 1'b1;
     end else begin
+      plates_idle <= 1'b0;
       sample      <= count < 5'd7 || count == 5'd15;
       comp_enable <= count >= 5'd7 && count <= 5'd14;
 
