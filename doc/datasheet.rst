@@ -148,8 +148,10 @@ cycle 7. The events of one conversion are listed below.
      - LSB captured, every plate returns to vcm, sample rises
 
 Every analog control is driven by a flip-flop or a clock-gating cell. A
-conversion cut short by pd or rst_n publishes nothing, and dout keeps the last
-completed code.
+conversion cut short by pd publishes nothing, and dout keeps the last
+completed code. rst_n clears dout and valid and returns every analog control
+to its power-down state at once, so the plates return to vcm as vcm is pulled
+low.
 
 4.2 Power-down and wake-up
 --------------------------
@@ -168,11 +170,12 @@ edges of clk from the first edge at which pd is high.
        the running conversion is abandoned, every plate returns to vcm and
        the sampling switches close.
    * - 3
-     - The sequencer sleeps and valid is cleared. The conversion and
-       comparator clocks stop after the following falling edge.
+     - The sequencer sleeps and valid is cleared. The buffer and divider
+       switch off and vcm is pulled low. The conversion and comparator clocks
+       stop after the following falling edge.
    * - 4
-     - The buffer and divider switch off and vcm is pulled low. clk may stop
-       after this edge.
+     - clk may stop after this edge. The spare edge covers a pd that reaches
+       the synchroniser one edge late.
 
 The plates reach vcm before vcm is pulled low, so no top plate is kicked
 below ground. While pd is high the sampling switches stay closed, every plate

@@ -222,7 +222,9 @@ clock-gating cell, and the conversion and comparator clocks stop in
 power-down. After pd falls, the buffer is released and wake is high for 16
 cycles from the third rising edge, and cycle 0 of the first conversion comes
 32 rising edges after the edge at which pd fell. A conversion cut short by pd
-or rst_n publishes nothing, and dout keeps the last completed code.
+publishes nothing, and dout keeps the last completed code. rst_n clears dout
+and valid and returns every analog control to its power-down state at once,
+so the plates return to vcm as vcm is pulled low.
 
 ## 6. Documents
 
