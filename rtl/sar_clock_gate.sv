@@ -12,7 +12,7 @@ module sar_clock_gate (
 
 `ifdef OPENROAD_CLKGATE
 
-  OPENROAD_CLKGATE cell (
+  OPENROAD_CLKGATE gate (
     .CK  (clk),
     .E   (enable),
     .GCK (gated_clk)
