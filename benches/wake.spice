@@ -9,9 +9,10 @@ sar_adc8 wake bench
 * Input at the centre of code 240, near positive full scale
 .param differential = {(240 - 127.5) * 2.4 / 256}
 
-* pd falls 1 ns after rising clock edge 20, so cycle 0 of the first
-* conversion is the rising edge 32 periods later.
-.param t_release = {31.25n + 20 * 62.5n + 1n}
+* pd falls 7.5 ns before rising clock edge 21, which catches it, so cycle 0
+* of the first conversion is rising edge 52, 1.94 us after release. A release
+* late in the period leaves the least time to wake.
+.param t_release = {31.25n + 20 * 62.5n + 55n}
 
 vreset     rst_source 0 pwl(0 0 100n 0 101n {vdd})
 vpowerdown pd_source  0 pwl(0 {vdd} {t_release} {vdd} {t_release + 1n} 0)

@@ -11,7 +11,8 @@ sar_adc8 wake after reset bench
 
 * The macro sleeps, then the host lowers pd and pulses rst_n low for 100 ns.
 * Reset must leave the logic powered down, so the whole wake-up still runs.
-.param t_release = {31.25n + 20 * 62.5n + 1n}
+* pd falls late in the period, as in the wake bench.
+.param t_release = {31.25n + 20 * 62.5n + 55n}
 
 vreset     rst_source 0 pwl(0 0 100n 0 101n {vdd} {t_release + 10n} {vdd}
 + {t_release + 11n} 0 {t_release + 110n} 0 {t_release + 111n} {vdd})
