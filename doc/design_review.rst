@@ -233,3 +233,65 @@ fix and the run that covers it.
        83 fF, inside C_u,eff +/- 0.4 C_u at every corner.
      - array_figures bench (cp_margin_ff), array_levels and levels rows at
        every corner on the extracted array
+
+3. Findings on the clock-gated control
+======================================
+
+The control was redrawn with clock-gating cells and every analog control
+from a flip-flop or a gate. Its sequences were then worked edge by edge
+against the plan's timing section, in Icarus with small testbenches and a
+comparator model whose outputs go low a set delay after comp_clk falls. The
+table below lists each finding, with the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Every decision is captured on the falling edge at which comp_clk falls
+       and the comparator resets. A comparator whose outputs went low within
+       the flip-flops' hold time and clock skew would lose every 1 decision
+       (codes read 0 or 255 in the Icarus runs).
+     - serious
+     - None in the logic. The comparator's output SR latch holds each
+       decision until the next one, and the earliest output move after the
+       capturing edge is bounded by a row that the flow takes as the
+       outputs' minimum input delay.
+     - comparator_hold row at every corner, hold slack of the logic flow
+   * - G2
+     - A pd caught one edge late by the synchroniser left vcm_pd low after
+       the fourth rising edge, so a clock stopped there left the buffer and
+       divider on (about 8 uA).
+     - serious
+     - vcm_pd follows a falling-edge flag of the returned plates and rises
+       on the third edge, leaving one spare.
+     - logic_bench (clock stopped four edges after pd), powerdown_current
+       row
+   * - G3
+     - rst_n clears dout, while the timing section said that dout keeps the
+       last code after any cut-short conversion.
+     - minor
+     - The documents now say that rst_n clears dout. The reset value is
+       kept because the reset test fails on any unknown output.
+     - logic_reset row
+   * - G4
+     - rst_n returns the plates to vcm and pulls vcm low in the same
+       instant, so the order kept for pd does not hold for a reset.
+     - minor
+     - None. The sampling switches close in the same instant and vcm is
+       pulled low weakly, so no top plate is driven below ground. The
+       timing section states the exception.
+     - none
+   * - G5
+     - pd is asynchronous, so the first conversion starts 0 to 62.5 ns
+       before 2 us after release, and a release on a clock edge tests only
+       the latest start.
+     - minor
+     - The wake benches release pd 7.5 ns before the capturing edge, which
+       gives the earliest start (cycle 0 at 1.94 us).
+     - wake_first_conversion and wake_after_reset rows
