@@ -173,7 +173,8 @@ make test
 ```
 
 Both need the tools of the machine image: ngspice 45 with d_cosim, Verilator,
-Icarus Verilog, Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT,
+Icarus Verilog, Magic, netgen and KLayout, Yosys and OpenROAD with the
+OpenROAD flow scripts under $FLOW_HOME, the sky130A PDK under $PDK_ROOT,
 Python 3 with numpy, scipy and pytest (installed by `make deps`), and the
 sign-off command `signoff`. Both build the control library and the array
 layout (`make build`). `.ci/run` installs the packages and runs `make test` on
