@@ -38,9 +38,9 @@ PARAMETERS = (
     ("PARASITIC_P", None), ("PARASITIC_N", None), ("COUPLING", None),
     ("OFFSET", None), ("NOISE", None), ("SEED", 1), ("DECISION_TIME", 4e-9),
     ("TAU0", None), ("TAU1", None), ("TAU2", None), ("TAU3", None), ("TAU4", None),
-    ("APERTURE", None),
-    ("INJECTION_P0", None), ("INJECTION_P1", None), ("INJECTION_P2", None),
-    ("INJECTION_N0", None), ("INJECTION_N1", None), ("INJECTION_N2", None),
+    ("DELAY", None), ("APERTURE0", None), ("APERTURE1", None), ("APERTURE2", None),
+    ("INJECTION_P0", None), ("INJECTION_N0", None), ("INJECTION1", None),
+    ("INJECTION2", None), ("INJECTION3", None), ("INJECTION4", None),
     ("TRACK_STEP", 1e-9), ("TEMPERATURE", None),
 )
 NAMES = tuple(name for name, _ in PARAMETERS)
@@ -48,7 +48,7 @@ DEFAULTS = {name: value for name, value in PARAMETERS if value is not None}
 INTEGERS = {"SEED"}
 POSITIVE = {"VREF", "TAU0", "TRACK_STEP", "TEMPERATURE",
             *(f"CAP_{side}{plate}" for side in "PN" for plate in PLATES)}
-NOT_NEGATIVE = {"PARASITIC_P", "PARASITIC_N", "COUPLING", "NOISE", "DECISION_TIME", "APERTURE"}
+NOT_NEGATIVE = {"PARASITIC_P", "PARASITIC_N", "COUPLING", "NOISE", "DECISION_TIME", "DELAY"}
 
 LINE = re.compile(r"^\s*([A-Z][A-Z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -118,9 +118,10 @@ def ideal_parameters(unit=80e-15, parasitic=80e-15):
     """An ideal binary array with a noiseless comparator and switch."""
     parameters = {"PARASITIC_P": parasitic, "PARASITIC_N": parasitic, "COUPLING": 0.0,
                   "OFFSET": 0.0, "NOISE": 0.0, "TAU0": 1e-9, "TAU1": 0.0, "TAU2": 0.0,
-                  "TAU3": 0.0, "TAU4": 0.0, "APERTURE": 0.0, "INJECTION_P0": 0.0,
-                  "INJECTION_P1": 0.0, "INJECTION_P2": 0.0, "INJECTION_N0": 0.0,
-                  "INJECTION_N1": 0.0, "INJECTION_N2": 0.0,
+                  "TAU3": 0.0, "TAU4": 0.0, "DELAY": 0.0, "APERTURE0": 0.0,
+                  "APERTURE1": 0.0, "APERTURE2": 0.0, "INJECTION_P0": 0.0,
+                  "INJECTION_N0": 0.0, "INJECTION1": 0.0, "INJECTION2": 0.0,
+                  "INJECTION3": 0.0, "INJECTION4": 0.0,
                   "TEMPERATURE": 1e-6}
     for side in "PN":
         for plate in PLATES:

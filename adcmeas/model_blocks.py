@@ -40,17 +40,18 @@ OFFSET_DECK = ROOT / "benches" / "comparator_offset.spice"
 NOISE_DECK = ROOT / "benches" / "comparator_noise.spice"
 
 # Sampling run: see model/sampling.spice
-FIRST_HOLD_S = 200e-9
+FIRST_HOLD_S = 650e-9
 HOLD_SPACING_S = 60e-9
 HOLD_S = 20e-9
 HOLDS = 19
 EDGE_S = 200e-12
-TRACK_FIT_START_S = 100e-9
-TURN_ON_S = 5e-9
+TRACK_FIT_START_S = 50e-9
+TRACK_FIT_END_S = 600e-9
 GRID_S = 0.25e-9
 SLOPE_WINDOW_S = 2e-9
 HELD_READ_S = 3e-9
-INJECTION_ORDER = 2
+APERTURE_ORDER = 2
+INJECTION_ORDER = 4
 TAU_ORDER = 4
 
 
@@ -251,19 +252,21 @@ def fit_tau(source, top, slope, order=TAU_ORDER):
 
 
 def fit_hold(sides):
-    """Aperture (s) and each side's injection from the hold steps.
+    """Aperture and injection polynomials from the hold steps of both sides.
 
-    sides maps a side to its (slope, level, step) at each hold, and
-    step = aperture x slope + i0 + i1 x + i2 x^2 with x = level - vcm. The
-    top plate keeps following its input for an aperture after sample falls,
-    and the switch's channel and overlap charge then leave a step that
-    depends on the level. Near either end one device of the gate is off and
-    holds no channel, so the step curves with the level. Holds on rising and
-    falling slopes at each level separate the aperture from the injection.
+    sides maps a side to its (slope, level, step) at each hold, with
+    step = slope (a0 + a1 x + a2 x^2) + i0 + i1 x + ... + i4 x^4 and
+    x = level - vcm, where only i0 differs between the sides. The top plate
+    is held where it was an aperture after sample crossed half the supply,
+    and each device of the gate turns off as its gate passes the level, so
+    the aperture moves with the level. The channel and overlap charge then
+    leave a step that curves with the level, because near either end one
+    device holds no channel. Holds on rising and falling slopes at each
+    level separate the two.
     """
     if set(sides) != set(SIDES):
         raise ModelError("hold records needed for both sides")
-    count = INJECTION_ORDER + 1
+    shared = APERTURE_ORDER + 1 + INJECTION_ORDER
     rows, steps = [], []
     for index, side in enumerate(SIDES):
         columns = [np.asarray(values, dtype=float) for values in sides[side]]
@@ -273,10 +276,13 @@ def fit_hold(sides):
         if not all(np.all(np.isfinite(column)) for column in columns):
             raise ModelError(f"side {side}: hold record holds a value that is not finite")
         slope, level, step = columns
-        block = np.zeros((size, 1 + count * len(SIDES)))
-        block[:, 0] = slope
-        for power in range(count):
-            block[:, 1 + count * index + power] = (level - COMMON_MODE) ** power
+        x = level - COMMON_MODE
+        block = np.zeros((size, shared + len(SIDES)))
+        for power in range(APERTURE_ORDER + 1):
+            block[:, power] = slope * x ** power
+        for power in range(1, INJECTION_ORDER + 1):
+            block[:, APERTURE_ORDER + power] = x ** power
+        block[:, shared + index] = 1.0
         rows.append(block)
         steps.append(step)
     design, steps = np.vstack(rows), np.concatenate(steps)
@@ -285,10 +291,11 @@ def fit_hold(sides):
     coefficients, *_ = np.linalg.lstsq(design, steps, rcond=None)
     residual = steps - design @ coefficients
 
-    parameters = {"APERTURE": float(coefficients[0])}
+    parameters = {f"APERTURE{power}": float(coefficients[power]) for power in range(APERTURE_ORDER + 1)}
+    for power in range(1, INJECTION_ORDER + 1):
+        parameters[f"INJECTION{power}"] = float(coefficients[APERTURE_ORDER + power])
     for index, side in enumerate(SIDES):
-        for power in range(count):
-            parameters[f"INJECTION_{side.upper()}{power}"] = float(coefficients[1 + count * index + power])
+        parameters[f"INJECTION_{side.upper()}0"] = float(coefficients[shared + index])
     return parameters, float(np.sqrt(np.mean(residual ** 2)))
 
 
@@ -332,12 +339,9 @@ def sampling(header, netlist, folder):
     sources = {"p": on_grid("v(inp_source)"), "n": on_grid("v(inn_source)")}
     tops = {"p": on_grid("v(xcore.top_p)"), "n": on_grid("v(xcore.top_n)")}
 
-    # Tracking: wherever the switches are fully on
+    # Tracking: the first half period, before any hold
     falls = FIRST_HOLD_S + EDGE_S / 2 + HOLD_SPACING_S * np.arange(HOLDS)
-    since = (grid - FIRST_HOLD_S) % HOLD_SPACING_S
-    closed = (grid < FIRST_HOLD_S - SLOPE_WINDOW_S) | (
-        (since > HOLD_S + EDGE_S + TURN_ON_S) & (since < HOLD_SPACING_S - SLOPE_WINDOW_S))
-    window = closed & (grid >= TRACK_FIT_START_S) & (grid <= falls[-1])
+    window = (grid >= TRACK_FIT_START_S) & (grid <= TRACK_FIT_END_S)
     source, top, slope = [], [], []
     for side in SIDES:
         derivative = np.gradient(tops[side], GRID_S)
@@ -390,7 +394,7 @@ def block_parameters(folder, header=None, netlist=None):
     bridges = logic_delay(header, netlist, folder / "logic_delay", vdd)
 
     parameters.update(switch)
-    parameters["APERTURE"] = switch["APERTURE"] + bridges
+    parameters["DELAY"] = bridges
     parameters.update({"VREF": corner_value(header, "vref"), "OFFSET": offset, "NOISE": noise,
                        "TEMPERATURE": temperature + 273.15})
     parameters["VCM"] = parameters["VREF"] / 2
@@ -408,9 +412,9 @@ def block_parameters(folder, header=None, netlist=None):
         "ktc_uv_rms": 1e6 * math.sqrt(BOLTZMANN * parameters["TEMPERATURE"]
                                       * (1 / total(parameters, "P") + 1 / total(parameters, "N"))),
         "tau_ns": 1e9 * parameters["TAU0"],
-        "switch_aperture_ns": 1e9 * switch["APERTURE"],
+        "aperture_ns": 1e9 * parameters["APERTURE0"],
         "logic_delay_ns": 1e9 * bridges,
-        "injection_gain_pct": 50 * (parameters["INJECTION_P1"] + parameters["INJECTION_N1"]),
+        "injection_gain_pct": 100 * parameters["INJECTION1"],
         "injection_offset_mv": 1e3 * (parameters["INJECTION_P0"] - parameters["INJECTION_N0"]),
     }
     figures.update(fit)

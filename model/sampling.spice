@@ -6,13 +6,14 @@ sampling through the analog core, tracking and hold steps
 .include spice/sar_adc8_core.spice
 
 * The positive side starts at its negative peak with zero slope, so the
-* operating point is already tracking. Over one period of the sine the
-* switches open for 30 ns every 100 ns, as the logic's output bridge drives
-* sample (200 ps edges), so every level is held on a rising and on a
-* falling slope and tracked back in between.
+* operating point is already tracking. The first half period tracks the
+* whole range, rising on top_p and falling on top_n. Over the next period
+* the switches open for 20 ns every 60 ns, as the logic's output bridge
+* drives sample (200 ps edges), so every level is held on a rising and on a
+* falling slope.
 .param amplitude  = {0.6 * 10 ** (-0.5 / 20)}
 .param fin        = 875k
-.param first_hold = 200n
+.param first_hold = 650n
 .param spacing    = 60n
 .param hold       = 20n
 
@@ -52,7 +53,7 @@ xcore vinp vinn vref ibias sample comp_clk
 set num_threads=1
 option reltol=1e-4
 save v(inp_source) v(inn_source) v(sample) v(xcore.top_p) v(xcore.top_n) i(vreference)
-tran 0.5n 1.34u 0 0.5n
+tran 0.5n 1.84u 0 0.5n
 
 set wr_singlescale
 set wr_vecnames

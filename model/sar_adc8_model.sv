@@ -47,16 +47,20 @@ module sar_adc8_model #(
   parameter real    TAU4          = 0.0,
   parameter real    TRACK_STEP    = 1e-9,
 
-  // Hold instant after the falling edge of sample (s), and the step left on
-  // each top plate as the switch opens,
-  // INJECTION_P0 + INJECTION_P1 x + INJECTION_P2 x^2 (V)
-  parameter real    APERTURE      = 0.0,
+  // Hold: the control's sample edge reaches the switches DELAY later (s).
+  // The top plate is held where it was an aperture after that,
+  // APERTURE0 + APERTURE1 x + APERTURE2 x^2 (s), and the opening switch
+  // leaves INJECTION_P0 (or _N0) + INJECTION1 x + ... + INJECTION4 x^4 (V)
+  parameter real    DELAY         = 1.2e-9,
+  parameter real    APERTURE0     = 0.0,
+  parameter real    APERTURE1     = 0.0,
+  parameter real    APERTURE2     = 0.0,
   parameter real    INJECTION_P0  = 0.0,
-  parameter real    INJECTION_P1  = 0.0,
-  parameter real    INJECTION_P2  = 0.0,
   parameter real    INJECTION_N0  = 0.0,
-  parameter real    INJECTION_N1  = 0.0,
-  parameter real    INJECTION_N2  = 0.0,
+  parameter real    INJECTION1    = 0.0,
+  parameter real    INJECTION2    = 0.0,
+  parameter real    INJECTION3    = 0.0,
+  parameter real    INJECTION4    = 0.0,
 
   // Temperature for the sampled kT/C noise (K)
   parameter real    TEMPERATURE   = 300.15
@@ -204,19 +208,25 @@ module sar_adc8_model #(
     return $dist_normal(noise_seed, 0, $rtoi(sigma / NS + 0.5)) * NS;
   endfunction
 
-  function automatic real injection(input real x, input real c0, input real c1, input real c2);
-    return c0 + x * (c1 + x * c2);
+  // Step of one top plate as its switch opens, from its own slope and level
+  function automatic real hold_step(input real level, input real slope, input real offset);
+    real x;
+    x = level - VCM;
+    return slope * (APERTURE0 + x * (APERTURE1 + x * APERTURE2))
+           + offset + x * (INJECTION1 + x * (INJECTION2 + x * (INJECTION3 + x * INJECTION4)));
   endfunction
 
-  // The top plates are held an aperture after the falling edge, with their
-  // channel charge and kT/C noise
+  // Hold, with kT/C noise
   always @(negedge sample) begin
-    #(APERTURE / NS);
+    real slope_p, slope_n;
+    #(DELAY / NS);
     track();
-    top_p += injection(top_p - VCM, INJECTION_P0, INJECTION_P1, INJECTION_P2)
-             + gaussian($sqrt(BOLTZMANN * TEMPERATURE / total_p));
-    top_n += injection(top_n - VCM, INJECTION_N0, INJECTION_N1, INJECTION_N2)
-             + gaussian($sqrt(BOLTZMANN * TEMPERATURE / total_n));
+    slope_p = (vin_p - top_p) / switch_tau(top_p);
+    slope_n = (vin_n - top_n) / switch_tau(top_n);
+    top_p  += hold_step(top_p, slope_p, INJECTION_P0)
+              + gaussian($sqrt(BOLTZMANN * TEMPERATURE / total_p));
+    top_n  += hold_step(top_n, slope_n, INJECTION_N0)
+              + gaussian($sqrt(BOLTZMANN * TEMPERATURE / total_n));
   end
 
   // ---------------------------------------------------------------------------

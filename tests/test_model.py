@@ -151,37 +151,41 @@ def test_fit_tau_garbled_records_fail():
         fit_tau(top, top[:-1], slope)
 
 
-def hold_record(aperture, injection):
+def hold_record(aperture, injection, offsets):
     phase = np.linspace(0, 2 * np.pi, 19, endpoint=False)
     records = {}
     for side, sign in (("p", 1), ("n", -1)):
         level = 0.6 + sign * 0.56 * np.sin(phase)
         slope = sign * 0.56 * 2 * np.pi * 875e3 * np.cos(phase)
         x = level - 0.6
-        step = aperture * slope + sum(value * x ** power for power, value in enumerate(injection[side]))
+        step = (slope * sum(value * x ** power for power, value in enumerate(aperture))
+                + offsets[side] + sum(value * x ** (power + 1) for power, value in enumerate(injection)))
         records[side] = (slope, level, step)
     return records
 
 
 def test_fit_hold_known_answer():
-    injection = {"p": (-3e-3, 2e-3, 9e-3), "n": (-2e-3, 1e-3, 8e-3)}
-    found, residual = fit_hold(hold_record(0.8e-9, injection))
-    assert found["APERTURE"] == pytest.approx(0.8e-9, rel=1e-6)
-    assert found["INJECTION_P0"] == pytest.approx(-3e-3, rel=1e-6)
-    assert found["INJECTION_N0"] == pytest.approx(-2e-3, rel=1e-6)
-    assert found["INJECTION_P1"] == pytest.approx(2e-3, rel=1e-6)
-    assert found["INJECTION_N2"] == pytest.approx(8e-3, rel=1e-6)
+    found, residual = fit_hold(hold_record((-1.4e-9, 1.2e-9, 0.7e-9), (2.5e-3, 9.9e-3, -4.5e-3, -10e-3),
+                                           {"p": -2.4e-3, "n": -1.9e-3}))
+    expected = {"APERTURE0": -1.4e-9, "APERTURE1": 1.2e-9, "APERTURE2": 0.7e-9,
+                "INJECTION1": 2.5e-3, "INJECTION2": 9.9e-3, "INJECTION3": -4.5e-3,
+                "INJECTION4": -10e-3, "INJECTION_P0": -2.4e-3, "INJECTION_N0": -1.9e-3}
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=1e-6), name
     assert residual < 1e-9
 
 
 def test_fit_hold_needs_both_sides_and_both_slopes():
-    records = hold_record(0.8e-9, {"p": (0, 0, 0), "n": (0, 0, 0)})
+    records = hold_record((1e-9, 0, 0), (0, 0, 0, 0), {"p": 0, "n": 0})
     with pytest.raises(ModelError, match="both sides"):
         fit_hold({"p": records["p"]})
-    # one slope a side cannot tell the aperture from each side's offset
+    # a rising slope alone cannot tell the aperture from the injection
     one_way = {side: tuple(column[:5] for column in records[side]) for side in records}
     with pytest.raises(ModelError, match="separate"):
         fit_hold(one_way)
+    garbled = dict(records, n=(records["n"][0], records["n"][1][:-1], records["n"][2]))
+    with pytest.raises(ModelError, match="one length"):
+        fit_hold(garbled)
 
 
 def test_reference_errors_known_answer():
