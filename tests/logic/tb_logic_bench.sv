@@ -233,7 +233,10 @@ module tb_logic_bench;
       release_and_check(-100.5 + 3 * position, $sformatf("after pd in cycle %0d", position));
     end
 
-    // pd at each cycle position with the clock stopped 4 edges later
+    // pd at each cycle position with the clock stopped after it. The clock
+    // may stop 4 edges after pd rises, and the first of them can miss pd by
+    // metastability, so here it stops 3 edges after a pd that the first edge
+    // catches.
     for (int position = 0; position < 16; position++) begin
       apply(20.5 - 2 * position);
       cycle_zero();
@@ -241,7 +244,7 @@ module tb_logic_bench;
       apply(-70.5 + position);
       cycles(position);
       #1 pd = 1'b1;
-      cycles(4);
+      cycles(3);
       @(negedge clk);
       #1 clock_run = 1'b0;
       #5;
