@@ -394,3 +394,32 @@ and printed. ngspice exits 0 on a missing vector, so the bench scans its logs
 for failures, and it prints with ``print`` at ten digits because ``echo`` keeps
 six. A ``.csparam`` value is not visible in subcircuit expressions, so the
 array_levels deck uses ``{vdd}``.
+
+9. Clock-gated control
+======================
+
+9.1 Runt pulses on the comparator clock
+---------------------------------------
+
+The first control made comp_clk as ``clk && comp_enable && !pd_sync``, which
+cut a comparator clock pulse short whenever pd_sync rose on a rising edge
+(10 failures of the pulse-width check in the Icarus sequence test, run on
+that control). comp_clk now comes from a latch-based clock gate whose enable
+changes only while the clock is low.
+
+9.2 Buffer power-down one edge too late
+---------------------------------------
+
+The first clock-gated control pulled vcm low on the fourth rising edge after
+pd, from the sleep phase. A pd caught one edge late by the synchroniser then
+left the buffer and divider on when the clock stopped after four edges (32
+failures of the logic bench with the clock stopped three edges after pd, run
+on that control). vcm_pd now follows a falling-edge flag of the returned
+plates and rises on the third edge.
+
+9.3 Keyword as an instance name
+-------------------------------
+
+The clock gate's flow branch named its instance ``cell``, a SystemVerilog
+keyword, and the flow's synthesis front end stopped on it. The instance is
+now ``gate``.
