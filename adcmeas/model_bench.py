@@ -20,7 +20,7 @@ from . import FULL_SCALE_V
 from .conversions import DOUT, INPUTS, SAMPLE, VALID, measure, read_conversions, read_waves
 from .linearity import code_density
 from .model import ModelError, Pwl, Sine, ramp, run_model, write_parameters
-from .model_blocks import block_parameters, deck_overrides, environment_path, plain_deck, run_spice
+from .model_blocks import block_parameters, environment_path, plain_deck, run_spice
 from .records import RecordError
 from .sinefit import fit_sine
 from .spectrum import analyse
@@ -72,8 +72,7 @@ def run_deck(deck, folder, name):
     """A transistor deck of the project at the corner, as signoff assembles it."""
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
-    text = plain_deck(deck, header, netlist, deck_overrides(deck))
-    run_spice(text, folder, name)
+    run_spice(plain_deck(deck, header, netlist), folder, name)
 
 
 def stimulus_from_waves(waves, limit=None):

@@ -88,11 +88,11 @@ def expand(path, cells, depth=0):
     return lines
 
 
-def plain_deck(deck, header, netlist, overrides=None):
+def plain_deck(deck, header, netlist):
     """A plain deck assembled around the corner header and the block netlist.
 
-    The header's parameters, and any override, are stated again after the
-    deck, so that they win over the deck's own defaults.
+    The header's parameters, a bench's --at settings among them, are stated
+    again after the deck, so that they win over the deck's own defaults.
     """
     deck, header, netlist = Path(deck), Path(header).resolve(), Path(netlist).resolve()
     cells = {(ROOT / "spice" / f"{cell}.spice").resolve() for cell in CELLS}
@@ -106,30 +106,9 @@ def plain_deck(deck, header, netlist, overrides=None):
         raise ModelError(f"{deck}: does not finish with .end")
     body.pop()
 
-    header_text = header.read_text()
-    restated = [line for line in header_text.splitlines() if PARAM.match(line)]
-    defined = {PARAM.match(line).group(1).lower() for line in body if PARAM.match(line)}
-    for name, value in (overrides or {}).items():
-        if name.lower() not in defined:
-            raise ModelError(f"{deck}: no parameter {name} to set")
-        restated.append(f".param {name}={value}")
+    restated = [line for line in header.read_text().splitlines() if PARAM.match(line)]
     return "\n".join([title, f".include {header}", f".include {netlist}", *body, *restated,
                       ".end", ""])
-
-
-def deck_overrides(deck):
-    """Deck parameters that signoff set through the environment (--at NAME=VALUE)."""
-    reserved = {"corner", "process", "vdd", "temp", "seed", "dir", "header", "netlist"}
-    cells = {(ROOT / "spice" / f"{cell}.spice").resolve() for cell in CELLS}
-    names = {PARAM.match(line).group(1).lower()
-             for line in expand(Path(deck), cells) if PARAM.match(line)}
-    found = {}
-    for key, value in os.environ.items():
-        if key.startswith("SIGNOFF_"):
-            name = key[len("SIGNOFF_"):].lower()
-            if name in names and name not in reserved:
-                found[name] = value
-    return found
 
 
 def run_spice(text, folder, name):

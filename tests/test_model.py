@@ -82,10 +82,10 @@ def test_rtl_sources_need_the_variable(tmp_path):
 
 def test_plain_deck_assembly(tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text("* nokit corner\n.temp 27\n.param vdd=1.8\n.param vref=1.2\n")
+    header.write_text("* nokit corner\n.temp 27\n.param vdd=1.8\n.param vref=1.2\n.param tolerance=1e-5\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("")
-    text = plain_deck(CASES / "model_deck.spice", header, netlist, {"tolerance": "1e-5"})
+    text = plain_deck(CASES / "model_deck.spice", header, netlist)
     lines = text.splitlines()
 
     assert lines[0] == "model deck assembly case"
@@ -95,11 +95,11 @@ def test_plain_deck_assembly(tmp_path):
     assert "rincluded a b 1k" in lines
     assert not any("sar_comparator" in line for line in lines)
     assert "$ROOT" not in text and f"* library at {ROOT}/build/logic" in lines
-    # the corner and the override come last, then .end
+    # the corner's parameters come again last, then .end
     assert lines[-4:] == [".param vdd=1.8", ".param vref=1.2", ".param tolerance=1e-5", ".end"]
 
-    with pytest.raises(ModelError, match="no parameter speed"):
-        plain_deck(CASES / "model_deck.spice", header, netlist, {"speed": "1"})
+    with pytest.raises(ModelError, match="no such file"):
+        plain_deck(CASES / "absent.spice", header, netlist)
 
 
 def test_stimulus_from_waves_keeps_the_corners():

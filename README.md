@@ -187,6 +187,7 @@ Longer runs stay outside CI and are recorded in Section 2.
 | `make convergence` | every converter bench at slow at reltol 1e-4 and 1e-5 |
 | `make crossings` | the shortest bench of each block at the four corner crossings |
 | `make blocks` | block benches that no row uses, at every corner |
+| `make model-compare` | the model against the transistors on the sine deck's 16 conversions at every corner, table in build/model_compare.txt |
 | `make layout-picture` | doc/sar_cdac_layout.png from the built layout |
 
 `signoff` is the project's sign-off and a required tool. Its last line decides:
