@@ -1,13 +1,7 @@
 # ------------------------------------------------------------------------------
 # model_bench.py  Command benches of the converter model
 # ------------------------------------------------------------------------------
-"""Model benches at one corner, parameterised from their own block runs.
-
-    sine     coherent near-Nyquist spectrum and ramp code density of the model
-    levels   the transistor levels deck, then the model on the same 12 levels
-    compare  the transistor sine deck, then the model on the same 16 samples
-    table    gathers the compare tables of several corners into one file
-"""
+"""Model benches at one corner, each parameterised from its own block runs."""
 
 import argparse
 import os
@@ -25,25 +19,26 @@ from .records import RecordError
 from .sinefit import fit_sine
 from .spectrum import analyse
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT        = Path(__file__).resolve().parent.parent
 LEVELS_DECK = ROOT / "benches" / "levels.spice"
-SINE_DECK = ROOT / "benches" / "sine.spice"
+SINE_DECK   = ROOT / "benches" / "sine.spice"
 
-# Spectrum: 1791 periods in 4096 conversions, about 437 kHz at 1 MS/s
-RECORD = 4096
-CYCLES = 1791
+# Spectrum, 1791 periods in 4096 conversions (437.3 kHz at 1 MS/s)
+RECORD      = 4096
+CYCLES      = 1791
 AMPLITUDE_V = FULL_SCALE_V / 2 * 10 ** (-0.5 / 20)
-PHASE = 0.3
+PHASE       = 0.3
 
-# Code density: a ramp of 8192 conversions across 1.025 full scales
-RAMP = 8192
+# Code density, a ramp over 8192 conversions across 1.025 full scales
+RAMP         = 8192
 RAMP_START_S = 2.5e-6
 
-# The transistor sine deck: 16 conversions of 437.5 kHz at -0.5 dBFS
-DECK_SINE_HZ = 437.5e3
+# Transistor sine deck, 16 conversions of 437.5 kHz at -0.5 dBFS
+DECK_SINE_HZ     = 437.5e3
 DECK_CONVERSIONS = 16
-SAMPLING_SKEW_S = 5e-9
-COMPARE_COLUMNS = ("corner", "conversion", "transistor", "model")
+SAMPLING_SKEW_S  = 5e-9
+COMPARE_COLUMNS  = ("corner", "conversion", "transistor", "model")
+BEND_V_PER_S     = 1.0
 
 
 # ------------------------------------------------------------------------------
@@ -75,15 +70,15 @@ def run_deck(deck, folder, name):
     run_spice(plain_deck(deck, header, netlist), folder, name)
 
 
-def stimulus_from_waves(waves, limit=None):
+def stimulus_from_waves(waves):
     """The applied differential input as a PWL through the record's corners."""
     time = waves["time"]
     level = waves[INPUTS[0]] - waves[INPUTS[1]]
-    if limit is not None:
-        keep = time <= limit
-        time, level = time[keep], level[keep]
     slope = np.diff(level) / np.diff(time)
-    bends = np.flatnonzero(np.abs(np.diff(slope)) > 1e-3 * (np.abs(slope[1:]) + np.abs(slope[:-1])) + 1.0)
+
+    # A slope that changes by more than the record's rounding marks a corner
+    change = np.abs(np.diff(slope))
+    bends = np.flatnonzero(change > 1e-3 * (np.abs(slope[1:]) + np.abs(slope[:-1])) + BEND_V_PER_S)
     index = np.unique(np.concatenate([[0], bends + 1, [time.size - 1]]))
     return Pwl(tuple(time[index]), tuple(level[index]))
 
@@ -137,8 +132,7 @@ def bench_levels(folder):
     run_deck(LEVELS_DECK, folder / "levels", "levels")
     figures, transistors = measure("levels", folder / "levels", supply())
     print_codes("conversion", transistors.sample_s, transistors.input_v, transistors.code)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
     blocks = model_parameters(folder)
     waves = read_waves(folder / "levels" / "levels_waves.txt", INPUTS)

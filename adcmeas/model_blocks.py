@@ -16,11 +16,13 @@ from pathlib import Path
 
 import numpy as np
 
+from . import LSB_V
 from .array_figures import (FAILED, FIXED, SIDES, TOP_WIRE_FF, WEIGHTS, FigureError,
                             array_deck, array_rows, loads_deck, read_printed)
-from . import LSB_V
 from .conversions import crossings
+from .conversions import read_waves as read_wave_table
 from .model import PLATES, ModelError, check_parameters
+from .records import RecordError
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("sar_sample_switch", "sar_cdac", "sar_plate_driver", "sar_comparator", "sar_vcm_buffer")
@@ -28,31 +30,35 @@ SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=1
              "set ngbehavior=hsa\n")
 INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.IGNORECASE)
 PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=", re.IGNORECASE)
-BOLTZMANN = 1.380649e-23
-COMMON_MODE = 0.6
+
+BOLTZMANN     = 1.380649e-23
+COMMON_MODE   = 0.6
 REFERENCE_OHM = 100.0
 CONVERSION_HZ = 1e6
-HALF_CLOCK_S = 31.25e-9
+HALF_CLOCK_S  = 31.25e-9
 
 SAMPLING_DECK = ROOT / "model" / "sampling.spice"
-LOGIC_DECK = ROOT / "model" / "logic_delay.spice"
-OFFSET_DECK = ROOT / "benches" / "comparator_offset.spice"
-NOISE_DECK = ROOT / "benches" / "comparator_noise.spice"
+LOGIC_DECK    = ROOT / "model" / "logic_delay.spice"
+OFFSET_DECK   = ROOT / "benches" / "comparator_offset.spice"
+NOISE_DECK    = ROOT / "benches" / "comparator_noise.spice"
 
-# Sampling run: see model/sampling.spice
-FIRST_HOLD_S = 650e-9
-HOLD_SPACING_S = 60e-9
-HOLD_S = 20e-9
-HOLDS = 19
-EDGE_S = 200e-12
+# Sampling run, as model/sampling.spice drives it
+FIRST_HOLD_S      = 650e-9
+HOLD_SPACING_S    = 60e-9
+HOLDS             = 19
+EDGE_S            = 200e-12
 TRACK_FIT_START_S = 50e-9
-TRACK_FIT_END_S = 600e-9
-GRID_S = 0.25e-9
-SLOPE_WINDOW_S = 2e-9
+TRACK_FIT_END_S   = 600e-9
+GRID_S            = 0.25e-9
+SLOPE_WINDOW_S    = 2e-9
+TAU_ORDER         = 4
+APERTURE_ORDER    = 2
+INJECTION_ORDER   = 4
+
+# The held level is read 3 ns after the edge, once both devices are off.
+# Later, the buffer pulls vcm back from the injection and moves both top
+# plates alike, which the comparator does not see.
 HELD_READ_S = 3e-9
-APERTURE_ORDER = 2
-INJECTION_ORDER = 4
-TAU_ORDER = 4
 
 
 # ------------------------------------------------------------------------------
@@ -131,10 +137,8 @@ def run_spice(text, folder, name):
 
 def read_waves(path, names):
     """Columns of a wrdata table written with wr_singlescale and wr_vecnames."""
-    from .conversions import read_waves as read
-    from .records import RecordError
     try:
-        return read(path, names)
+        return read_wave_table(path, names)
     except RecordError as error:
         raise ModelError(str(error)) from None
 
@@ -206,11 +210,12 @@ def fit_tau(source, top, slope, order=TAU_ORDER):
 
     The 1 kohm source and the switch charge the array and C_p, so the drop
     across both is the tracking time constant times the top plate's slope.
-    The transmission gate's resistance rises toward either end of the range,
-    where one of its two devices turns off, and the gate and junction
-    capacitances move with the level too, so tau is a smooth, even-leaning
-    function of the level. The even terms give the third harmonic of a
-    differential input, and the odd terms cancel between the two sides.
+    The transmission gate's resistance peaks where its NMOS is nearly off and
+    its PMOS not yet fully on (near 0.85 V at slow), and the gate and
+    junction capacitances move with the level too, so tau is a smooth
+    function of the level with a bump above mid-scale. Its even part gives
+    the third harmonic of a differential input, and its odd part cancels
+    between the two sides.
     """
     source, top, slope = (np.asarray(values, dtype=float) for values in (source, top, slope))
     if not source.shape == top.shape == slope.shape or source.ndim != 1:
