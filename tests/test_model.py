@@ -13,7 +13,7 @@ from adcmeas import LSB_V
 from adcmeas.conversions import ideal_code
 from adcmeas.model import (ModelError, Pwl, Sine, check_parameters, ideal_parameters, ramp,
                            read_parameters, rtl_sources, run_model, write_parameters)
-from adcmeas.model_bench import stimulus_from_waves
+from adcmeas.model_bench import compare_instants, gather_tables, stimulus_from_waves
 from adcmeas.model_blocks import ROOT, fit_hold, fit_tau, plain_deck, reference_errors
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -112,6 +112,41 @@ def test_stimulus_from_waves_keeps_the_corners():
     assert len(stimulus.times) <= 8
     probe = np.linspace(0, 10e-6, 997)
     assert np.max(np.abs(stimulus.level(probe) - np.interp(probe, corners_t, corners_v))) < 1e-9
+
+
+def compare_table(path, corner, shift=0):
+    rows = [f"{corner} {index} {100 + index} {100 + index + shift}" for index in range(16)]
+    path.write_text("corner conversion transistor model\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_gather_tables_keeps_every_corner(tmp_path):
+    tables = [compare_table(tmp_path / f"{corner}.txt", corner, shift)
+              for corner, shift in (("typical", 0), ("slow", 1), ("fast", -1))]
+    gather_tables(tmp_path / "all" / "model_compare.txt", tables)
+    lines = (tmp_path / "all" / "model_compare.txt").read_text().splitlines()
+    assert lines[0] == "corner conversion transistor model"
+    assert len(lines) == 49
+    assert lines[17] == "slow 0 100 101" and lines[48] == "fast 15 115 114"
+
+
+def test_gather_tables_refuses_short_or_missing_tables(tmp_path):
+    short = compare_table(tmp_path / "short.txt", "typical")
+    short.write_text("\n".join(short.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(ModelError, match="expected 16 rows"):
+        gather_tables(tmp_path / "out.txt", [short])
+    with pytest.raises(ModelError, match="no such table"):
+        gather_tables(tmp_path / "out.txt", [tmp_path / "absent.txt"])
+
+
+def test_compare_instants_bounds_the_skew_both_ways():
+    transistors = 2.6893e-6 + 1e-6 * np.arange(12)
+    compare_instants(transistors - 1.3e-9, transistors)
+    for skew in (6e-9, -6e-9):
+        with pytest.raises(ModelError, match="apart"):
+            compare_instants(transistors + skew, transistors)
+    with pytest.raises(ModelError, match="against"):
+        compare_instants(transistors[:-1], transistors)
 
 
 # ------------------------------------------------------------------------------
