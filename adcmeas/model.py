@@ -207,7 +207,10 @@ class Record:
 
 
 def run_model(folder, parameters, stimulus, conversions):
-    """Compile and run the model on one stimulus; the codes in publishing order."""
+    """Compile and run the model on one stimulus; the codes in publishing order.
+
+    With parameters None the module keeps its own defaults.
+    """
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise ModelError(f"{tool} is not installed")
@@ -218,7 +221,8 @@ def run_model(folder, parameters, stimulus, conversions):
     for stale in ("model_codes.txt", "model.vvp"):
         (folder / stale).unlink(missing_ok=True)
 
-    (folder / "model_parameters.svh").write_text(parameter_include(parameters))
+    include = "" if parameters is None else parameter_include(parameters)
+    (folder / "model_parameters.svh").write_text(include)
     (folder / "stimulus.txt").write_text(stimulus.text() + f"conversions {int(conversions)}\n")
 
     sources = [str(path) for path in MODEL_SOURCES + tuple(rtl_sources())]

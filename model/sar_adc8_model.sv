@@ -3,6 +3,8 @@
 // -----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
+// Defaults are the typical corner, as the model_sine bench's block runs give
+// it, so that a logic testbench can use the model without block runs.
 module sar_adc8_model #(
   // Reference and common mode (V)
   parameter real    VREF          = 1.2,
@@ -10,57 +12,57 @@ module sar_adc8_model #(
 
   // Effective plate weights of each side (F): a plate's capacitance to its
   // own top plate less that of its partner plate, which moves the other way
-  parameter real    CAP_P6        = 64 * 80.7e-15,
-  parameter real    CAP_P5        = 32 * 80.7e-15,
-  parameter real    CAP_P4        = 16 * 80.7e-15,
-  parameter real    CAP_P3        =  8 * 80.7e-15,
-  parameter real    CAP_P2        =  4 * 80.7e-15,
-  parameter real    CAP_P1        =  2 * 80.7e-15,
-  parameter real    CAP_P0        =  1 * 80.7e-15,
-  parameter real    CAP_N6        = 64 * 80.7e-15,
-  parameter real    CAP_N5        = 32 * 80.7e-15,
-  parameter real    CAP_N4        = 16 * 80.7e-15,
-  parameter real    CAP_N3        =  8 * 80.7e-15,
-  parameter real    CAP_N2        =  4 * 80.7e-15,
-  parameter real    CAP_N1        =  2 * 80.7e-15,
-  parameter real    CAP_N0        =  1 * 80.7e-15,
+  parameter real    CAP_P6        = 5.166e-12,
+  parameter real    CAP_P5        = 2.583e-12,
+  parameter real    CAP_P4        = 1.292e-12,
+  parameter real    CAP_P3        = 6.461e-13,
+  parameter real    CAP_P2        = 3.23e-13,
+  parameter real    CAP_P1        = 1.615e-13,
+  parameter real    CAP_P0        = 8.032e-14,
+  parameter real    CAP_N6        = 5.166e-12,
+  parameter real    CAP_N5        = 2.583e-12,
+  parameter real    CAP_N4        = 1.292e-12,
+  parameter real    CAP_N3        = 6.461e-13,
+  parameter real    CAP_N2        = 3.23e-13,
+  parameter real    CAP_N1        = 1.615e-13,
+  parameter real    CAP_N0        = 8.029e-14,
 
   // Rest of each top plate's capacitance to nets that hold still (F), and
   // the coupling between the two top plates
-  parameter real    PARASITIC_P   = 81.3e-15,
-  parameter real    PARASITIC_N   = 81.3e-15,
-  parameter real    COUPLING      = 1.1e-15,
+  parameter real    PARASITIC_P   = 8.068e-14,
+  parameter real    PARASITIC_N   = 8.081e-14,
+  parameter real    COUPLING      = 1.094e-15,
 
   // Comparator: trip point of top_p - top_n, input-referred noise (V rms)
-  parameter real    OFFSET        = 0.0,
-  parameter real    NOISE         = 115e-6,
+  parameter real    OFFSET        = 8.45e-06,
+  parameter real    NOISE         = 0.0001155,
   parameter integer SEED          = 1,
   parameter real    DECISION_TIME = 4e-9,
 
   // Sampling switch: time constant of the tracking top plate (s),
   // tau(v) = TAU0 + TAU1 x + TAU2 x^2 + TAU3 x^3 + TAU4 x^4 with x = v - VCM,
   // source resistance included
-  parameter real    TAU0          = 13.5e-9,
-  parameter real    TAU1          = 0.0,
-  parameter real    TAU2          = 0.0,
-  parameter real    TAU3          = 0.0,
-  parameter real    TAU4          = 0.0,
+  parameter real    TAU0          = 1.191e-08,
+  parameter real    TAU1          = 2.348e-09,
+  parameter real    TAU2          = 5.417e-09,
+  parameter real    TAU3          = 6.189e-09,
+  parameter real    TAU4          = 3.058e-10,
   parameter real    TRACK_STEP    = 1e-9,
 
   // Hold: the control's sample edge reaches the switches DELAY later (s).
   // The top plate is held where it was an aperture after that,
   // APERTURE0 + APERTURE1 x + APERTURE2 x^2 (s), and the opening switch
   // leaves INJECTION_P0 (or _N0) + INJECTION1 x + ... + INJECTION4 x^4 (V)
-  parameter real    DELAY         = 1.2e-9,
-  parameter real    APERTURE0     = 0.0,
-  parameter real    APERTURE1     = 0.0,
-  parameter real    APERTURE2     = 0.0,
-  parameter real    INJECTION_P0  = 0.0,
-  parameter real    INJECTION_N0  = 0.0,
-  parameter real    INJECTION1    = 0.0,
-  parameter real    INJECTION2    = 0.0,
-  parameter real    INJECTION3    = 0.0,
-  parameter real    INJECTION4    = 0.0,
+  parameter real    DELAY         = 1.182e-09,
+  parameter real    APERTURE0     = -4.274e-10,
+  parameter real    APERTURE1     = 5.604e-10,
+  parameter real    APERTURE2     = 4.409e-10,
+  parameter real    INJECTION_P0  = -0.002922,
+  parameter real    INJECTION_N0  = -0.002921,
+  parameter real    INJECTION1    = 0.001634,
+  parameter real    INJECTION2    = 0.01045,
+  parameter real    INJECTION3    = 0.001373,
+  parameter real    INJECTION4    = -0.006947,
 
   // Temperature for the sampled kT/C noise (K)
   parameter real    TEMPERATURE   = 300.15

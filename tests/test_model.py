@@ -274,6 +274,14 @@ def test_sine_lands_on_its_samples(tmp_path):
     assert np.max(np.abs(record.code - ideal_code(record.input_v))) <= 1
 
 
+def test_module_defaults_convert(tmp_path):
+    levels = (np.array([10, 75, 149, 245]) - 127.5) * LSB_V
+    times = np.repeat(2.2e-6 + 1e-6 * np.arange(4), 2) + np.tile([1e-9, 1e-6], 4)
+    record = run_model(tmp_path, None, Pwl(tuple(times), tuple(np.repeat(levels, 2))), 4)
+    assert np.array_equal(record.code, ideal_code(levels))
+    assert read_parameters(CASES / "model_parameters_typical.txt")["TAU0"] == pytest.approx(1.191e-8)
+
+
 def test_bad_stimulus_fails(tmp_path):
     with pytest.raises(ModelError, match="must increase"):
         run_model(tmp_path, ideal_parameters(), Pwl((0.0, 1e-6, 1e-6), (0.0, 0.1, 0.2)), 4)
