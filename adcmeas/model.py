@@ -38,6 +38,7 @@ PARAMETERS = (
     ("PARASITIC_P", None), ("PARASITIC_N", None), ("COUPLING", None),
     ("OFFSET", None), ("NOISE", None), ("SEED", 1), ("DECISION_TIME", 4e-9),
     ("TAU0", None), ("TAU1", None), ("TAU2", None), ("TAU3", None), ("TAU4", None),
+    ("TAU5", None), ("TAU6", None),
     ("DELAY", None), ("APERTURE0", None), ("APERTURE1", None), ("APERTURE2", None),
     ("INJECTION_P0", None), ("INJECTION_N0", None), ("INJECTION1", None),
     ("INJECTION2", None), ("INJECTION3", None), ("INJECTION4", None),
@@ -118,7 +119,7 @@ def ideal_parameters(unit=80e-15, parasitic=80e-15):
     """An ideal binary array with a noiseless comparator and switch."""
     parameters = {"PARASITIC_P": parasitic, "PARASITIC_N": parasitic, "COUPLING": 0.0,
                   "OFFSET": 0.0, "NOISE": 0.0, "TAU0": 1e-9, "TAU1": 0.0, "TAU2": 0.0,
-                  "TAU3": 0.0, "TAU4": 0.0, "DELAY": 0.0, "APERTURE0": 0.0,
+                  "TAU3": 0.0, "TAU4": 0.0, "TAU5": 0.0, "TAU6": 0.0, "DELAY": 0.0, "APERTURE0": 0.0,
                   "APERTURE1": 0.0, "APERTURE2": 0.0, "INJECTION_P0": 0.0,
                   "INJECTION_N0": 0.0, "INJECTION1": 0.0, "INJECTION2": 0.0,
                   "INJECTION3": 0.0, "INJECTION4": 0.0,

@@ -51,7 +51,7 @@ TRACK_FIT_START_S = 50e-9
 TRACK_FIT_END_S   = 600e-9
 GRID_S            = 0.25e-9
 SLOPE_WINDOW_S    = 2e-9
-TAU_ORDER         = 4
+TAU_ORDER         = 6
 APERTURE_ORDER    = 2
 INJECTION_ORDER   = 4
 
@@ -214,8 +214,9 @@ def fit_tau(source, top, slope, order=TAU_ORDER):
     its PMOS not yet fully on (near 0.85 V at slow), and the gate and
     junction capacitances move with the level too, so tau is a smooth
     function of the level with a bump above mid-scale. Its even part gives
-    the third harmonic of a differential input, and its odd part cancels
-    between the two sides.
+    the odd harmonics of a differential input, and its odd part cancels
+    between the two sides. The bump is narrow enough that a sixth-order
+    polynomial is needed to give the seventh harmonic of the tracking.
     """
     source, top, slope = (np.asarray(values, dtype=float) for values in (source, top, slope))
     if not source.shape == top.shape == slope.shape or source.ndim != 1:
@@ -230,8 +231,9 @@ def fit_tau(source, top, slope, order=TAU_ORDER):
         raise ModelError("the tracking record does not span the range")
     coefficients, *_ = np.linalg.lstsq(design, source - top, rcond=None)
     residual = source - top - design @ coefficients
-    if coefficients[0] <= 0:
-        raise ModelError("fitted tracking time constant is not positive")
+    span = np.linspace(level.min(), level.max(), 101)
+    if coefficients[0] <= 0 or np.min(np.polyval(coefficients[::-1], span)) <= 0:
+        raise ModelError("fitted tracking time constant is not positive over the range")
     return coefficients, float(np.sqrt(np.mean(residual ** 2)))
 
 

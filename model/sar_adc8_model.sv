@@ -40,13 +40,15 @@ module sar_adc8_model #(
   parameter real    DECISION_TIME = 4e-9,
 
   // Sampling switch: time constant of the tracking top plate (s),
-  // tau(v) = TAU0 + TAU1 x + TAU2 x^2 + TAU3 x^3 + TAU4 x^4 with x = v - VCM,
-  // source resistance included
+  // tau(v) = TAU0 + TAU1 x + ... + TAU6 x^6 with x = v - VCM, source
+  // resistance included
   parameter real    TAU0          = 1.191e-08,
   parameter real    TAU1          = 2.348e-09,
   parameter real    TAU2          = 5.417e-09,
   parameter real    TAU3          = 6.189e-09,
   parameter real    TAU4          = 3.058e-10,
+  parameter real    TAU5          = 0.0,
+  parameter real    TAU6          = 0.0,
   parameter real    TRACK_STEP    = 1e-9,
 
   // Hold: the control's sample edge reaches the switches DELAY later (s).
@@ -164,7 +166,7 @@ module sar_adc8_model #(
   function automatic real switch_tau(input real level);
     real x, tau;
     x   = level - VCM;
-    tau = TAU0 + x * (TAU1 + x * (TAU2 + x * (TAU3 + x * TAU4)));
+    tau = TAU0 + x * (TAU1 + x * (TAU2 + x * (TAU3 + x * (TAU4 + x * (TAU5 + x * TAU6)))));
     return tau > TAU_FLOOR ? tau : TAU_FLOOR;
   endfunction
 

@@ -162,7 +162,7 @@ def tracking_record(coefficients):
 
 
 def test_fit_tau_known_answer():
-    known = (12e-9, 2e-9, 5e-9, 6e-9, 1e-9)
+    known = (12e-9, 2e-9, 5e-9, 6e-9, 1e-9, -3e-8, -2e-8)
     source, top, slope = tracking_record(known)
     found, residual = fit_tau(source, top, slope)
     assert np.allclose(found, known, rtol=1e-6, atol=1e-15)
@@ -170,13 +170,13 @@ def test_fit_tau_known_answer():
 
 
 def test_fit_tau_refuses_a_negative_time_constant():
-    source, top, slope = tracking_record((12e-9, 0, 5e-9, 0, 0))
+    source, top, slope = tracking_record((12e-9, 0, 5e-9, 0, 0, 0, 0))
     with pytest.raises(ModelError, match="not positive"):
         fit_tau(source, top, -slope)
 
 
 def test_fit_tau_garbled_records_fail():
-    source, top, slope = tracking_record((12e-9, 0, 0, 0, 0))
+    source, top, slope = tracking_record((12e-9, 0, 0, 0, 0, 0, 0))
     source[7] = np.nan
     with pytest.raises(ModelError, match="not finite"):
         fit_tau(source, top, slope)
