@@ -42,13 +42,13 @@ module sar_adc8_model #(
   // Sampling switch: time constant of the tracking top plate (s),
   // tau(v) = TAU0 + TAU1 x + ... + TAU6 x^6 with x = v - VCM, source
   // resistance included
-  parameter real    TAU0          = 1.191e-08,
-  parameter real    TAU1          = 2.348e-09,
-  parameter real    TAU2          = 5.417e-09,
-  parameter real    TAU3          = 6.189e-09,
-  parameter real    TAU4          = 3.058e-10,
-  parameter real    TAU5          = 0.0,
-  parameter real    TAU6          = 0.0,
+  parameter real    TAU0          = 1.197e-08,
+  parameter real    TAU1          = 1.652e-09,
+  parameter real    TAU2          = 9.45e-10,
+  parameter real    TAU3          = 1.791e-08,
+  parameter real    TAU4          = 4.741e-08,
+  parameter real    TAU5          = -3.702e-08,
+  parameter real    TAU6          = -1.191e-07,
   parameter real    TRACK_STEP    = 1e-9,
 
   // Hold: the control's sample edge reaches the switches DELAY later (s).

@@ -279,7 +279,7 @@ def test_module_defaults_convert(tmp_path):
     times = np.repeat(2.2e-6 + 1e-6 * np.arange(4), 2) + np.tile([1e-9, 1e-6], 4)
     record = run_model(tmp_path, None, Pwl(tuple(times), tuple(np.repeat(levels, 2))), 4)
     assert np.array_equal(record.code, ideal_code(levels))
-    assert read_parameters(CASES / "model_parameters_typical.txt")["TAU0"] == pytest.approx(1.191e-8)
+    assert read_parameters(CASES / "model_parameters_typical.txt")["TAU0"] == pytest.approx(1.197e-8)
 
 
 def test_bad_stimulus_fails(tmp_path):
