@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -134,6 +135,12 @@ def bench_levels(folder):
     print_codes("conversion", transistors.sample_s, transistors.input_v, transistors.code)
     print_figures(figures)
 
+    # Each block run draws its own mismatch, not that of the converter's
+    # devices, so a mismatch sample gets no model
+    if mismatch_sample(environment_path("SIGNOFF_HEADER")):
+        print("model not run: a mismatch sample's block runs would not hold the converter's draw")
+        return
+
     blocks = model_parameters(folder)
     waves = read_waves(folder / "levels" / "levels_waves.txt", INPUTS)
     record = run_model(folder / "model", blocks.parameters, stimulus_from_waves(waves),
@@ -176,6 +183,15 @@ def bench_compare(folder):
     }
     figures.update(blocks.figures)
     print_figures(figures)
+
+
+def mismatch_sample(header):
+    """True when the corner header switches device mismatch on."""
+    found = re.findall(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", Path(header).read_text(),
+                       re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise ModelError(f"{header}: no MC_MM_SWITCH")
+    return float(found[-1]) != 0
 
 
 def compare_instants(model, transistors):

@@ -13,7 +13,7 @@ from adcmeas import LSB_V
 from adcmeas.conversions import ideal_code
 from adcmeas.model import (ModelError, Pwl, Sine, check_parameters, ideal_parameters, ramp,
                            read_parameters, rtl_sources, run_model, write_parameters)
-from adcmeas.model_bench import compare_instants, gather_tables, stimulus_from_waves
+from adcmeas.model_bench import compare_instants, gather_tables, mismatch_sample, stimulus_from_waves
 from adcmeas.model_blocks import ROOT, fit_hold, fit_tau, plain_deck, reference_errors
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -137,6 +137,17 @@ def test_gather_tables_refuses_short_or_missing_tables(tmp_path):
         gather_tables(tmp_path / "out.txt", [short])
     with pytest.raises(ModelError, match="no such table"):
         gather_tables(tmp_path / "out.txt", [tmp_path / "absent.txt"])
+
+
+def test_mismatch_sample_reads_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.temp 27\n")
+    assert mismatch_sample(header)
+    header.write_text(".param MC_MM_SWITCH=0\n.temp 27\n")
+    assert not mismatch_sample(header)
+    header.write_text(".temp 27\n")
+    with pytest.raises(ModelError, match="no MC_MM_SWITCH"):
+        mismatch_sample(header)
 
 
 def test_compare_instants_bounds_the_skew_both_ways():
