@@ -1,0 +1,197 @@
+..
+   ------------------------------------------------------------------------------
+   model.rst  Real-number model of the converter
+   ------------------------------------------------------------------------------
+
+====================================
+SAR converter macro: converter model
+====================================
+
+1. Design
+=========
+
+The model (model/sar_adc8_model.sv) runs the control logic of the macro,
+sar_control and the files that the Makefile lists with it, around a
+real-number array, sampling switch and comparator. It reacts only to the
+control's outputs, so the model and the transistors share one conversion
+sequence.
+
+Each top plate tracks its input through the sampling switch while sample is
+high, by C dv/dt = (u - v) / R(v), written as dv/dt = (u - v) / tau(v) with
+tau a sixth-order polynomial of the top-plate level that includes the 1 kohm
+source. The time constant peaks near 0.85 V at slow, where the NMOS of the
+gate is nearly off and the PMOS not yet fully on, and a sixth order is the
+lowest that gives the seventh harmonic of that bump. The control's falling
+edge of sample reaches the switches a logic delay later. The top plate is
+then held where it was a level-dependent aperture after that instant, and the
+opening switch leaves a step that is a quartic of the level, with its own
+constant on each side. kT/C noise is added at the hold.
+
+Every bottom plate rests at vcm and moves to the reference or to ground as
+the plate controls command, the negative side with the controls swapped.
+The charge of each top plate is conserved, so a move of plate k by dV_k
+changes the two top plates by the solution of
+
+    C_tot,p dV_p - C_c dV_n = sum C_p,k dV_p,k
+    C_tot,n dV_n - C_c dV_p = sum C_n,k dV_n,k
+
+where C_p,k is the effective weight of plate k on top_p (its own capacitance
+less that of its partner plate, which moves the other way), C_c the coupling
+of the two top plates, and C_tot the plate weights, C_p and C_c together. The
+comparator decides on top_p - top_n less its offset, with seeded Gaussian
+noise drawn by $dist_normal at every decision.
+
+2. Parameters
+=============
+
+Each model bench makes its own block runs at its corner, through the corner
+header and the block netlist that signoff supplies, and writes the parameters
+to model_parameters.txt in its run folder. The table lists the sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameters
+     - Block run
+   * - CAP_P6 to CAP_N0, PARASITIC_P/N, COUPLING
+     - AC run of the extracted array, each top plate driven, and of the
+       comparator input in reset and the open switch (the array figures
+       bench's decks), with the 15 fF top-plate wire estimate
+   * - OFFSET
+     - the comparator_offset deck, mean of the rising and falling trips
+   * - NOISE
+     - the comparator_noise deck, a .noise estimate over the first stage's
+       integration window
+   * - TAU0 to TAU6, APERTURE0 to APERTURE2, INJECTION_P0, INJECTION_N0,
+       INJECTION1 to INJECTION4
+     - model/sampling.spice: the analog core with 1 kohm sources tracks a
+       875 kHz sine for half a period, then opens its switches 19 times in
+       one period, as the logic's output bridge drives sample
+   * - DELAY
+     - model/logic_delay.spice: the control library and its bridges alone,
+       clock edge to sample pin
+
+The block runs give the following figures, which the benches print.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - mean unit of the array (fF)
+     - 80.72
+     - 92.04
+     - 70.33
+   * - C_p of top_p, with the partner plates' share (fF)
+     - 80.68
+     - 82.39
+     - 79.38
+   * - comparator offset, no mismatch (mV)
+     - 0.008
+     - 0.008
+     - 0.008
+   * - comparator noise, .noise estimate (uV rms)
+     - 115.5
+     - 120.3
+     - 125.9
+   * - tracking time constant at vcm (ns)
+     - 11.97
+     - 14.54
+     - 10.29
+   * - aperture at vcm, behind the sample pin (ns)
+     - -0.43
+     - -1.47
+     - -0.26
+   * - logic delay, clock edge to sample pin (ns)
+     - 1.18
+     - 1.18
+     - 1.18
+
+The fast column comes from run build/signoff/model.levels.fast and the other
+columns from the model_sine runs of Section 4.
+
+The model leaves the reference ideal. The bench's 100 ohm carries the
+divider's idle current and, at most, one whole side's charge each
+conversion, which moves full scale by 0.09 LSB at slow. The charge that the
+MSB plate draws from the 22.8 pF of decoupling has decayed to 5e-6 LSB by the
+next decision. The benches print both figures (reference_drop_lsb,
+reference_settling_lsb). vcm is ideal too, so the model does not show wake-up,
+and the comparator's hysteresis (0.03 mV) is left out.
+
+3. Benches
+==========
+
+Three command benches of signoff/sar_adc8.toml run the model. The table lists
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Bench
+     - Runs
+   * - model_sine
+     - block runs, then 4096 conversions of a coherent 437.3 kHz sine at
+       -0.5 dBFS (1791 periods) for SNDR, SFDR and ENOB, and a ramp of 8192
+       conversions across 1.025 full scales for code-density INL and DNL;
+       writes model_sine_codes.txt and model_ramp_codes.txt
+   * - levels
+     - the transistor levels deck at the corner, its figures as before, then
+       block runs and the model on the same input (the deck's source,
+       rebuilt as a PWL through its corners), and model_difference_lsb;
+       a mismatch sample runs the deck alone, because each block run would
+       draw its own mismatch rather than that of the converter's devices
+   * - model_compare
+     - the transistor sine deck at the corner, then block runs and the model
+       on the same sine, code by code; used by no row, run at every corner by
+       make model-compare, which writes build/model_compare.txt with the
+       columns corner, conversion, transistor and model
+
+4. Results
+==========
+
+The model's figures at slow come from run build/signoff/model.model_sine.slow.final
+and those at typical from build/signoff/model.model_sine.typical (model view,
+parameters from schematic blocks with the extracted array).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow
+     - limit at slow
+   * - SNDR (dB)
+     - 48.85
+     - 46.45
+     - at least 44, stretch 46
+   * - SFDR (dB)
+     - 59.3
+     - 51.3
+     -
+   * - ENOB (bit)
+     - 7.82
+     - 7.42
+     -
+   * - INL (LSB)
+     - 0.06
+     - 0.12
+     - stretch at most 0.7
+   * - DNL (LSB)
+     - 0.07
+     - 0.07
+     -
+
+At slow the fifth harmonic of the tracking switch sets the SFDR. The levels
+bench gave the transistor codes exactly at every corner (runs
+build/signoff/model.levels.typical, model.levels.slow and model.levels.fast),
+the two outer levels at fast included, which both read one code outward. On
+the sine deck's 16 conversions the model matched the transistors at typical
+and differed by one code in 2 conversions at slow (the two peaks, +/-1.13 V)
+and in 4 at fast (+/-1.01 V and +/-0.74 V, where the model reads one code
+nearer mid-scale), in runs build/signoff/model.model_compare.CORNER.
