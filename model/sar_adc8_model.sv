@@ -6,8 +6,8 @@
 // Defaults are the typical corner, as the model_sine bench's block runs give
 // it, so that a logic testbench can use the model without block runs. The
 // hold defaults to no aperture and no injection, which keeps the static
-// transfer within 0.05 LSB of ideal for such a testbench. The switch's charge gives
-// 0.2 LSB of gain error at full scale at typical.
+// transfer within 0.05 LSB of ideal for such a testbench. The switch's
+// charge gives 0.2 LSB of gain error at full scale at typical.
 module sar_adc8_model #(
   // Reference and common mode (V)
   parameter real    VREF          = 1.2,
