@@ -423,3 +423,41 @@ plates and rises on the third edge.
 The clock gate's flow branch named its instance ``cell``, a SystemVerilog
 keyword, and the flow's synthesis front end stopped on it. The instance is
 now ``gate``.
+
+10. Converter model
+===================
+
+10.1 Negative aperture at slow
+------------------------------
+
+The first model_sine run at slow stopped because its fitted aperture was
+negative. At slow the held level follows the input slope by -1.4 ns, more
+than the 1.18 ns logic delay to the sampling edge, and the first hold deck
+held every sample on one slope a side, which mixed the aperture into each
+side's constant. The deck now holds over a full period on both slopes, and
+the model takes a signed, level-dependent aperture.
+
+10.2 Tracking fit too low in order
+----------------------------------
+
+A quartic fit of the tracking time constant missed the switch's seventh
+harmonic at slow (-81.6 dBc in the model against -55.7 dBc from a tracking
+run of the transistors). A sixth-order fit gives it, and SNDR at slow moved
+from 46.74 to 46.45 dB (model_sine at slow).
+
+10.3 Injection in the model's defaults
+--------------------------------------
+
+With the typical corner's injection as its default, the model read codes one
+step outward for levels 0.1 LSB from a transition, and the logic bench, which
+takes the ideal transfer, counted 17 failures. The model's defaults now hold
+with no aperture and no injection, and the benches that need them pass the
+fitted values.
+
+10.4 Higher harmonics of the sampling switch
+--------------------------------------------
+
+No row was missed, but at slow the switch's fifth and seventh harmonics
+(-50.3 and -55.7 dBc in a tracking run of the transistors) are larger than
+its third, which the switch_distortion row judges. The fifth sets the model's
+SFDR of 51.3 dB at slow.
