@@ -128,15 +128,20 @@ crossings: netlists layout
 	    done; \
 	done; exit $$status
 
-# Datasheet curves from the wake and powerdown benches and the model's
-# records, outside CI. PARTS="wake powerdown" draws the transistor curves alone.
+# Datasheet curves, outside CI. SIGNOFF_RUN is a signoff output that holds
+# the wake, powerdown and model_sine runs, such as that of a whole sign-off,
+# and RUN_NAME names it in the captions. Without SIGNOFF_RUN each of the three
+# benches is run once here. The agreement curve reads make model-compare's table.
 PARTS           ?= wake powerdown spectrum linearity agreement
-MODEL_RUN       ?=
-AGREEMENT_TABLE ?=
+SIGNOFF_RUN     ?=
+RUN_NAME        ?=
+AGREEMENT_TABLE ?= $(COMPARE_TABLE)
+AGREEMENT_NAME  ?=
 
 datasheet-plots: deps build
-	$(PYTHON) tools/plot_datasheet.py --parts $(PARTS) \
-	    $(if $(MODEL_RUN),--model-run $(MODEL_RUN)) $(if $(AGREEMENT_TABLE),--agreement $(AGREEMENT_TABLE))
+	$(PYTHON) tools/plot_datasheet.py --parts $(PARTS) --agreement $(AGREEMENT_TABLE) \
+	    $(if $(SIGNOFF_RUN),--run $(SIGNOFF_RUN)) $(if $(RUN_NAME),--run-name "$(RUN_NAME)") \
+	    $(if $(AGREEMENT_NAME),--agreement-name "$(AGREEMENT_NAME)")
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 # test_datasheet.py  Tests of the datasheet curve script
 # ------------------------------------------------------------------------------
 
+import argparse
 import importlib.util
 from pathlib import Path
 
@@ -10,7 +11,9 @@ import pytest
 
 from adcmeas import LSB_V
 from adcmeas.conversions import DOUT, INPUTS, SAMPLE, VALID, read_waves
+from adcmeas.linearity import code_density
 from adcmeas.records import RecordError
+from adcmeas.spectrum import analyse
 
 SCRIPT = Path(__file__).resolve().parent.parent / "tools" / "plot_datasheet.py"
 spec = importlib.util.spec_from_file_location("plot_datasheet", SCRIPT)
@@ -177,6 +180,52 @@ def test_run_folder_gives_corner_supply_and_temperature(tmp_path):
     assert datasheet.log_figure(folder, "first_sample_us") == pytest.approx(2.4696)
 
 
+def test_run_folder_is_chosen_by_temperature(tmp_path):
+    cold = run_folder(tmp_path)
+    hot = tmp_path / "spec" / "wake" / "slow_temp_105"
+    hot.mkdir()
+    (hot / "wake_waves.txt").write_text("time\n")
+    (hot / "run.sp").write_text("title\n.temp 105\n.param vdd=1.62\n")
+    (hot / "run.log").write_text("first_sample_us = 2.4156\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.find_run(tmp_path, "wake", "wake_waves.txt")
+    assert datasheet.find_run(tmp_path, "wake", "wake_waves.txt", temperature=0.0).folder == cold
+    assert datasheet.find_run(tmp_path, "wake", "wake_waves.txt", temperature=105.0).folder == hot
+
+
+def test_command_bench_folder_gives_its_header_and_log(tmp_path):
+    folder = tmp_path / "spec" / "model_sine" / "slow"
+    folder.mkdir(parents=True)
+    (folder / datasheet.MODEL_SINE_RECORD).write_text("128\n")
+    (folder / "header.spice").write_text(".lib sky130.lib.spice ss\n.temp 0\n.param vdd=1.62\n")
+    (folder / "command.log").write_text("sndr_db = 46.45\nsfdr_db = 51.27\n")
+    run = datasheet.find_run(tmp_path, "model_sine", datasheet.MODEL_SINE_RECORD)
+    assert (run.corner, run.supply, run.temperature) == ("slow", 1.62, 0.0)
+    assert run.log == folder / "command.log"
+    assert datasheet.log_figure(folder, "sndr_db") == pytest.approx(46.45)
+
+
+def test_given_run_at_another_corner_is_refused(tmp_path):
+    folder = tmp_path / "spec" / "powerdown" / "typical"
+    folder.mkdir(parents=True)
+    (folder / "powerdown_waves.txt").write_text("time\n")
+    (folder / "run.sp").write_text("title\n.temp 27\n.param vdd=1.8\n")
+    (folder / "run.log").write_text("supply_current_ua = 0.1\n")
+    args = argparse.Namespace(run=tmp_path, run_name="test run")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bench_run(args, "powerdown", "powerdown_waves.txt", "fast")
+
+
+def test_caption_names_view_bench_conditions_and_run(tmp_path):
+    folder = run_folder(tmp_path)
+    run = datasheet.find_run(tmp_path, "wake", "wake_waves.txt")
+    run.name = "test run"
+    caption = run.caption(datasheet.TRANSISTOR_VIEW, "wake")
+    assert caption.startswith(datasheet.TRANSISTOR_VIEW)
+    assert "wake bench, slow, 1.62 V, 0 C; test run, spec/wake/slow_temp_0" in caption
+    assert folder.name in caption
+
+
 def test_run_folder_refuses_two_supplies(tmp_path):
     run_folder(tmp_path, deck=".temp 0.0\n.param vdd=1.98\n")
     with pytest.raises(datasheet.DatasheetError):
@@ -276,8 +325,58 @@ def test_agreement_refuses_a_garbled_table(tmp_path):
         datasheet.read_agreement(tmp_path / "absent.txt")
 
 
+def test_agreement_counts_differing_conversions_by_corner(tmp_path):
+    table = tmp_path / "agreement.txt"
+    table.write_text("\n".join(agreement_rows({("slow", 0): 1, ("slow", 15): -1, ("fast", 4): 2})) + "\n")
+    summary = datasheet.corner_disagreement(datasheet.read_agreement(table))
+    assert summary == {"typical": (0, 0), "slow": (2, 1), "fast": (1, 2)}
+
+
+def model_run_folder(out, sine, ramp, printed=None):
+    """A model_sine run as the command bench leaves it, printing the figures of its records."""
+    folder = out / "spec" / "model_sine" / "slow"
+    folder.mkdir(parents=True)
+    (folder / datasheet.MODEL_SINE_RECORD).write_text("".join(f"{code}\n" for code in sine))
+    (folder / datasheet.MODEL_RAMP_RECORD).write_text("".join(f"{code}\n" for code in ramp))
+    (folder / "header.spice").write_text(".temp 0\n.param vdd=1.62\n")
+    spectrum = analyse(sine)
+    linearity = code_density(ramp, 8, stimulus="ramp")
+    figures = {"sndr_db": spectrum.sndr_db, "sfdr_db": spectrum.sfdr_db,
+               "inl_lsb": linearity.worst_inl, "dnl_lsb": linearity.worst_dnl}
+    figures.update(printed or {})
+    (folder / "command.log").write_text("".join(f"{name} = {value:.4g}\n" for name, value in figures.items()))
+    return folder
+
+
+def uneven_ramp():
+    widths = np.full(256, 16)
+    widths[100], widths[101] = 24, 8
+    return np.repeat(np.arange(256), widths)
+
+
+def test_model_curves_are_drawn_from_a_given_run(tmp_path, capsys):
+    model_run_folder(tmp_path / "run", coherent_sine(), uneven_ramp())
+    status = datasheet.main(["--parts", "spectrum", "linearity", "--run", str(tmp_path / "run"),
+                             "--run-name", "test run", "--out", str(tmp_path / "png")])
+    assert status == 0
+    printed = capsys.readouterr().out
+    assert "worst_dnl_lsb = 0.500" in printed
+    assert sorted(png.name for png in (tmp_path / "png").glob("*.png")) == [
+        "datasheet_linearity.png", "datasheet_spectrum.png"]
+
+
+def test_model_curves_refuse_a_record_the_bench_did_not_judge(tmp_path, capsys):
+    model_run_folder(tmp_path / "run", coherent_sine(), uneven_ramp(), printed={"sndr_db": 49.0, "inl_lsb": 0.05})
+    status = datasheet.main(["--parts", "spectrum", "linearity", "--run", str(tmp_path / "run"),
+                             "--out", str(tmp_path / "png")])
+    assert status == 1
+    assert "not drawn: spectrum linearity" in capsys.readouterr().err
+    assert not (tmp_path / "png").exists()
+
+
 def test_model_parts_fail_without_their_inputs(tmp_path, capsys):
-    status = datasheet.main(["--parts", "spectrum", "linearity", "agreement", "--out", str(tmp_path)])
+    status = datasheet.main(["--parts", "spectrum", "linearity", "agreement", "--run", str(tmp_path),
+                             "--agreement", str(tmp_path / "absent.txt"), "--out", str(tmp_path)])
     assert status == 1
     assert "not drawn: spectrum linearity agreement" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.png"))

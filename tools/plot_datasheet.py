@@ -4,12 +4,14 @@
 # ------------------------------------------------------------------------------
 """Draw the datasheet's curves as small PNGs from sign-off runs.
 
-The transistor curves come from `signoff sim` runs that this script starts,
-or from their folders when given. The model curves read the records that the
-model's command bench and the agreement table hold.
+The curves are read from one signoff output folder (--run), such as that of
+a whole sign-off, or from `signoff sim` runs that this script starts. The
+model's agreement with the transistors is read from the table that
+make model-compare writes.
 """
 
 import argparse
+import datetime
 import re
 import subprocess
 import sys
@@ -40,21 +42,29 @@ POWERDOWN = "v(pd)"
 
 SAMPLE_RATE = 1e6
 WAKE_CONVERSIONS = 4
+WAKE_TEMPERATURE = 0.0
 VCM_TARGET_V = 0.6
 VCM_WINDOW_V = 0.1
 POWERDOWN_WINDOW_S = 2e-6
 CURRENT_FLOOR_UA = 0.1
 
+MODEL_CORNER = "slow"
 MODEL_SINE_RECORD = "model_sine_codes.txt"
 MODEL_RAMP_RECORD = "model_ramp_codes.txt"
+AGREEMENT_TABLE = ROOT / "build" / "model_compare.txt"
 AGREEMENT_COLUMNS = ("corner", "conversion", "transistor", "model")
 AGREEMENT_CORNERS = ("typical", "slow", "fast")
 AGREEMENT_CONVERSIONS = 16
 
+# Largest distance between a figure taken from a record and the one that the
+# bench printed with four significant digits
+PRINTED_TOLERANCE = {"sndr_db": 0.01, "sfdr_db": 0.01, "inl_lsb": 1e-3, "dnl_lsb": 1e-3}
+
 PARTS = ("wake", "powerdown", "spectrum", "linearity", "agreement")
 FIGURE_SIZE = (6.4, 3.6)
 DPI = 100
-TRANSISTOR_VIEW = "schematic blocks, extracted array (C only)"
+TRANSISTOR_VIEW = "schematic blocks with the extracted array (C only)"
+MODEL_VIEW = "model, parameters from block runs of the schematic blocks with the extracted array"
 
 
 class DatasheetError(RuntimeError):
@@ -67,10 +77,16 @@ class Run:
     corner: str
     supply: float
     temperature: float
+    log: Path
+    name: str = ""
 
-    def caption(self, bench):
-        return (f"{TRANSISTOR_VIEW}; {bench} bench, {self.corner}, "
-                f"{self.supply:g} V, {self.temperature:g} C; run {shown(self.folder)}")
+    def caption(self, view, bench):
+        return (f"{view}; {bench} bench, {self.corner}, {self.supply:g} V, {self.temperature:g} C; "
+                f"{self.name}, {self.shown_folder()}")
+
+    def shown_folder(self):
+        parts = self.folder.parts
+        return "/".join(parts[parts.index("spec"):]) if "spec" in parts else str(shown(self.folder))
 
 
 def shown(path):
@@ -92,6 +108,20 @@ def simulate(bench, corner, out, at=None):
         raise DatasheetError(f"signoff sim {bench} exited with {result.returncode}")
 
 
+def local_run_name():
+    """Commit and date of a run that this script starts in the checkout."""
+    def git(*arguments):
+        result = subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, text=True)
+        if result.returncode != 0:
+            raise DatasheetError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
+        return result.stdout.strip()
+
+    commit = git("rev-parse", "--short", "HEAD")
+    changed = git("status", "--porcelain", "--untracked-files=no")
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    return f"signoff sim of {date} at commit {commit}" + (" with local changes" if changed else "")
+
+
 def deck_value(deck_text, pattern, name):
     values = set(re.findall(pattern, deck_text, flags=re.MULTILINE))
     if len(values) != 1:
@@ -99,29 +129,55 @@ def deck_value(deck_text, pattern, name):
     return float(values.pop())
 
 
-def find_run(out, bench, record):
-    """The one run folder of `bench` under a signoff sim output that holds `record`."""
-    folders = sorted(path.parent for path in Path(out).glob(f"spec/{bench}/*/{record}"))
-    if len(folders) != 1:
-        raise DatasheetError(f"{out}: expected one {bench} run holding {record}, found {len(folders)}")
-    folder = folders[0]
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        raise DatasheetError(f"{folder}: no run.sp")
-    text = deck.read_text()
+def first_file(folder, names):
+    for name in names:
+        if (folder / name).is_file():
+            return folder / name
+    raise DatasheetError(f"{folder}: none of {', '.join(names)}")
+
+
+def read_run(folder):
+    """Corner, supply and temperature of a deck bench (run.sp) or a command bench (header.spice)."""
+    folder = Path(folder)
+    text = first_file(folder, ("run.sp", "header.spice")).read_text()
     return Run(folder=folder, corner=folder.name.split("_")[0],
                supply=deck_value(text, r"^\.param vdd=([0-9.eE+-]+)\s*$", "vdd"),
-               temperature=deck_value(text, r"^\.temp ([0-9.eE+-]+)\s*$", "temperature"))
+               temperature=deck_value(text, r"^\.temp ([0-9.eE+-]+)\s*$", "temperature"),
+               log=first_file(folder, ("run.log", "command.log")))
+
+
+def find_run(out, bench, record, temperature=None):
+    """The one run of `bench` under a signoff output that holds `record`, at `temperature` if given."""
+    folders = sorted(path.parent for path in Path(out).glob(f"spec/{bench}/*/{record}"))
+    runs = [read_run(folder) for folder in folders]
+    if temperature is not None:
+        runs = [run for run in runs if run.temperature == temperature]
+    if len(runs) != 1:
+        at = f" at {temperature:g} C" if temperature is not None else ""
+        raise DatasheetError(f"{out}: expected one {bench} run{at} holding {record}, found {len(runs)}")
+    return runs[0]
 
 
 def log_figure(folder, name):
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise DatasheetError(f"{folder}: no run.log")
+    log = first_file(Path(folder), ("run.log", "command.log"))
     values = re.findall(rf"^{re.escape(name)} = ([0-9.eE+-]+)\s*$", log.read_text(), flags=re.MULTILINE)
     if len(values) != 1:
         raise DatasheetError(f"{log}: expected one {name}, found {len(values)}")
     return float(values[0])
+
+
+def bench_run(args, bench, record, corner, at=None, temperature=None):
+    """The bench's run in --run, or a fresh one in build/signoff/datasheet.BENCH."""
+    if args.run:
+        out, name = args.run, args.run_name or f"run {shown(args.run)}"
+    else:
+        out, name = ROOT / "build" / "signoff" / f"datasheet.{bench}", local_run_name()
+        simulate(bench, corner, out, at=at)
+    run = find_run(out, bench, record, temperature=temperature)
+    if run.corner != corner:
+        raise DatasheetError(f"{run.folder}: {bench} ran at {run.corner}, the datasheet shows {corner}")
+    run.name = name
+    return run
 
 
 # ------------------------------------------------------------------------------
@@ -163,8 +219,8 @@ def plot_wake(waves, figures, caption, png):
     top.text(time_us[-1], VCM_TARGET_V + VCM_WINDOW_V, "0.6 V +/- 0.1 V ", fontsize=7,
              ha="right", va="bottom", color="0.4")
     top.set_ylabel("vcm (V)")
-    top.set_ylim(0.0, 0.8)
-    top.text(0.02, 0.08, "pd falls at 0", transform=top.transAxes, fontsize=8, color="C3")
+    top.set_ylim(min(0.0, float(np.min(waves[VCM]))) - 0.05, 0.8)
+    top.annotate("pd falls", (0.0, 0.7), xytext=(3, 0), textcoords="offset points", fontsize=8, color="C3")
 
     bottom.step(edges_us, figures["codes"], where="post", color="C1", marker="o", ms=3)
     for edge, code in zip(edges_us, figures["codes"]):
@@ -179,10 +235,8 @@ def plot_wake(waves, figures, caption, png):
 
 
 def wake_part(args):
-    out = args.wake_run or ROOT / "build/signoff/datasheet.wake"
-    if not args.wake_run:
-        simulate("wake", "slow", out, at="temp=0")
-    run = find_run(out, "wake", "wake_waves.txt")
+    temperature = args.wake_temperature
+    run = bench_run(args, "wake", "wake_waves.txt", "slow", at=f"temp={temperature:g}", temperature=temperature)
     waves = read_waves(run.folder / "wake_waves.txt", (VCM, SAMPLE, "v(valid)")
                        + tuple(f"v(dout{bit})" for bit in range(BITS))
                        + ("v(inp_source)", "v(inn_source)"))
@@ -195,7 +249,7 @@ def wake_part(args):
     release = first_edge[0] - log_figure(run.folder, "first_sample_us") * 1e-6
 
     figures = wake_figures(waves, run.supply, release)
-    plot_wake(waves, figures, run.caption("wake"), args.out / "datasheet_wake.png")
+    plot_wake(waves, figures, run.caption(TRANSISTOR_VIEW, "wake"), args.out / "datasheet_wake.png")
     print(f"wake: first_sample_us = {figures['first_sample_us']:.4f}")
     print(f"wake: vcm_release_v = {figures['vcm_release_v']:.4f}")
     print(f"wake: vcm_first_sample_v = {figures['vcm_first_sample_v']:.4f}")
@@ -266,10 +320,7 @@ def plot_powerdown(waves, figures, caption, png):
 
 
 def powerdown_part(args):
-    out = args.powerdown_run or ROOT / "build/signoff/datasheet.powerdown"
-    if not args.powerdown_run:
-        simulate("powerdown", "fast", out)
-    run = find_run(out, "powerdown", "powerdown_waves.txt")
+    run = bench_run(args, "powerdown", "powerdown_waves.txt", "fast")
     waves = read_waves(run.folder / "powerdown_waves.txt", SUPPLY_CURRENT + (VCM, CLOCK, POWERDOWN))
     figures = powerdown_figures(waves, run.supply)
 
@@ -279,7 +330,7 @@ def powerdown_part(args):
         raise DatasheetError(f"power-down current {figures['current_ua']:.4f} uA from the record, "
                              f"{printed:.4f} uA printed by the bench")
 
-    plot_powerdown(waves, figures, run.caption("powerdown"), args.out / "datasheet_powerdown.png")
+    plot_powerdown(waves, figures, run.caption(TRANSISTOR_VIEW, "powerdown"), args.out / "datasheet_powerdown.png")
     print(f"powerdown: supply_current_ua = {figures['current_ua']:.4f}")
     print(f"powerdown: vcm_end_v = {figures['vcm_end_v']:.4f}")
 
@@ -347,6 +398,24 @@ def worst_disagreement(codes):
     return worst
 
 
+def corner_disagreement(codes):
+    """Per corner, the number of conversions whose codes differ and the largest difference."""
+    summary = {}
+    for corner, (transistor, model) in codes.items():
+        difference = np.abs(model - transistor)
+        summary[corner] = (int(np.count_nonzero(difference)), int(difference.max()))
+    return summary
+
+
+def check_printed(run, figures):
+    """A record must give the figures that its bench printed, or it is not the run that was judged."""
+    for name, value in figures.items():
+        printed = log_figure(run.folder, name)
+        if abs(printed - value) > PRINTED_TOLERANCE[name]:
+            raise DatasheetError(f"{run.folder}: {name} is {value:.4g} from the record, "
+                                 f"{printed:.4g} as the bench printed it")
+
+
 # ------------------------------------------------------------------------------
 # Model curves
 # ------------------------------------------------------------------------------
@@ -363,6 +432,7 @@ def plot_spectrum(codes, caption, png):
     result = analyse(codes)
     level = spectrum_dbfs(codes)
     frequency_khz = np.arange(level.size) * SAMPLE_RATE / codes.size / 1e3
+    signal_khz = frequency_khz[result.signal_bin]
 
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     axis.plot(frequency_khz[1:], np.maximum(level[1:], -140), color="C0", lw=0.7)
@@ -370,8 +440,11 @@ def plot_spectrum(codes, caption, png):
     axis.set_ylabel("dBFS")
     axis.set_ylim(-140, 5)
     axis.set_xlim(0, SAMPLE_RATE / 2e3)
+    axis.text(0.02, 0.95, f"{signal_khz:.1f} kHz at {level[result.signal_bin]:.1f} dBFS\n"
+              f"{codes.size} conversions, no window",
+              transform=axis.transAxes, ha="left", va="top", fontsize=8)
     axis.text(0.98, 0.95, f"SNDR {result.sndr_db:.1f} dB\nSFDR {result.sfdr_db:.1f} dB\n"
-              f"ENOB {result.enob:.2f} bit\n{codes.size} samples",
+              f"ENOB {result.enob:.2f} bit",
               transform=axis.transAxes, ha="right", va="top", fontsize=8)
     save(figure, caption, png)
     return result
@@ -380,16 +453,19 @@ def plot_spectrum(codes, caption, png):
 def plot_linearity(codes, caption, png, stimulus="ramp"):
     result = code_density(codes, BITS, stimulus=stimulus)
     inner = np.arange(1, 2 ** BITS - 1)
+    hits = np.count_nonzero((codes > 0) & (codes < 2 ** BITS - 1)) / inner.size
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE)
     top.plot(inner, result.dnl, color="C0", lw=0.8, drawstyle="steps-mid")
     top.set_ylabel("DNL (LSB)")
-    top.text(0.99, 0.9, f"worst {result.worst_dnl:.2f} LSB", transform=top.transAxes,
-             ha="right", va="top", fontsize=8)
+    top.text(0.99, 0.9, f"worst {result.worst_dnl:.2f} LSB, {len(result.missing_codes)} missing codes",
+             transform=top.transAxes, ha="right", va="top", fontsize=8)
+    top.text(0.01, 0.9, f"{codes.size} conversions of a {stimulus}, {hits:.1f} a code",
+             transform=top.transAxes, ha="left", va="top", fontsize=8)
     bottom.plot(inner, result.inl, color="C1", lw=0.8)
     bottom.set_ylabel("INL (LSB)")
     bottom.set_xlabel("code")
-    bottom.text(0.99, 0.9, f"worst {result.worst_inl:.2f} LSB", transform=bottom.transAxes,
+    bottom.text(0.99, 0.9, f"worst {result.worst_inl:.2f} LSB, end-point line", transform=bottom.transAxes,
                 ha="right", va="top", fontsize=8)
     bottom.set_xlim(0, 2 ** BITS - 1)
     save(figure, caption, png)
@@ -398,49 +474,61 @@ def plot_linearity(codes, caption, png, stimulus="ramp"):
 
 def plot_agreement(codes, caption, png):
     conversions = np.arange(AGREEMENT_CONVERSIONS)
+    summary = corner_disagreement(codes)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE,
                                          gridspec_kw={"height_ratios": (3, 2)})
     for offset, (corner, (transistor, model)) in zip((-0.2, 0.0, 0.2), codes.items()):
         colour = f"C{AGREEMENT_CORNERS.index(corner)}"
         top.plot(conversions, transistor, "o", color=colour, ms=4, mfc="none", label=f"{corner}, transistor")
         top.plot(conversions, model, "x", color=colour, ms=4, label=f"{corner}, model")
-        bottom.plot(conversions + offset, model - transistor, "s", color=colour, ms=3)
+        differing, worst = summary[corner]
+        bottom.plot(conversions + offset, model - transistor, "s", color=colour, ms=3,
+                    label=f"{corner}: {differing} differ, worst {worst}")
     top.set_ylabel("code")
     top.legend(fontsize=6, ncol=3, frameon=False, loc="lower left")
     bottom.axhspan(-1, 1, color="0.9", lw=0)
     bottom.axhline(0, color="0.5", lw=0.5)
+    bottom.set_ylim(-3.5, 2.5)
     bottom.set_ylabel("model - transistor")
-    bottom.set_xlabel("conversion of the 437.5 kHz sine")
+    bottom.set_xlabel("conversion of the 437.5 kHz sine at -0.5 dBFS")
     bottom.set_xticks(conversions)
+    bottom.legend(fontsize=6, ncol=3, frameon=False, loc="lower center")
     save(figure, caption, png)
 
 
-def model_record(args, name):
-    if args.model_run is None:
-        raise DatasheetError("no model run folder given (--model-run), so the model curves cannot be drawn")
-    return read_codes(Path(args.model_run) / name)
+def model_run(args):
+    """The model_sine run at slow, found or started once for both model curves."""
+    if args.model is None:
+        args.model = bench_run(args, "model_sine", MODEL_SINE_RECORD, MODEL_CORNER)
+    return args.model
 
 
 def spectrum_part(args):
-    codes = model_record(args, MODEL_SINE_RECORD)
-    result = plot_spectrum(codes, f"model; {MODEL_SINE_RECORD} of run {shown(args.model_run)}",
-                           args.out / "datasheet_spectrum.png")
+    run = model_run(args)
+    codes = read_codes(run.folder / MODEL_SINE_RECORD)
+    result = analyse(codes)
+    check_printed(run, {"sndr_db": result.sndr_db, "sfdr_db": result.sfdr_db})
+    plot_spectrum(codes, run.caption(MODEL_VIEW, "model_sine"), args.out / "datasheet_spectrum.png")
     print(f"spectrum: sndr_db = {result.sndr_db:.2f}, sfdr_db = {result.sfdr_db:.2f}, enob = {result.enob:.3f}")
 
 
 def linearity_part(args):
-    codes = model_record(args, MODEL_RAMP_RECORD)
-    result = plot_linearity(codes, f"model; {MODEL_RAMP_RECORD} of run {shown(args.model_run)}",
-                            args.out / "datasheet_linearity.png")
+    run = model_run(args)
+    codes = read_codes(run.folder / MODEL_RAMP_RECORD)
+    result = code_density(codes, BITS, stimulus="ramp")
+    check_printed(run, {"inl_lsb": result.worst_inl, "dnl_lsb": result.worst_dnl})
+    plot_linearity(codes, run.caption(MODEL_VIEW, "model_sine"), args.out / "datasheet_linearity.png")
     print(f"linearity: worst_dnl_lsb = {result.worst_dnl:.3f}, worst_inl_lsb = {result.worst_inl:.3f}")
 
 
 def agreement_part(args):
-    if args.agreement is None:
-        raise DatasheetError("no agreement table given (--agreement), so the model cannot be set against the transistors")
     codes = read_agreement(args.agreement)
-    plot_agreement(codes, f"model against schematic blocks with extracted array; table {shown(args.agreement)}",
-                   args.out / "datasheet_agreement.png")
+    name = args.agreement_name or "make model-compare"
+    caption = (f"model against {TRANSISTOR_VIEW}; model_compare bench at "
+               f"{', '.join(AGREEMENT_CORNERS)}; {name}, table {shown(args.agreement)}")
+    plot_agreement(codes, caption, args.out / "datasheet_agreement.png")
+    for corner, (differing, worst) in corner_disagreement(codes).items():
+        print(f"agreement: {corner}: {differing} of {AGREEMENT_CONVERSIONS} conversions differ, worst {worst} LSB")
     corner, conversion, difference = worst_disagreement(codes)
     print(f"agreement: worst {difference:+d} LSB at {corner}, conversion {conversion}")
 
@@ -460,12 +548,17 @@ def save(figure, caption, png):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--parts", nargs="+", choices=PARTS, default=list(PARTS))
-    parser.add_argument("--wake-run", type=Path, help="signoff sim output of the wake bench (default: run it)")
-    parser.add_argument("--powerdown-run", type=Path, help="signoff sim output of the powerdown bench (default: run it)")
-    parser.add_argument("--model-run", type=Path, help=f"run folder holding {MODEL_SINE_RECORD} and {MODEL_RAMP_RECORD}")
-    parser.add_argument("--agreement", type=Path, help="table of " + " ".join(AGREEMENT_COLUMNS))
+    parser.add_argument("--run", type=Path,
+                        help="signoff output holding the wake, powerdown and model_sine runs "
+                             "(default: run each bench into build/signoff/datasheet.BENCH)")
+    parser.add_argument("--run-name", help="name of the --run run in the captions (default: its folder)")
+    parser.add_argument("--wake-temperature", type=float, default=WAKE_TEMPERATURE)
+    parser.add_argument("--agreement", type=Path, default=AGREEMENT_TABLE,
+                        help="table of " + " ".join(AGREEMENT_COLUMNS))
+    parser.add_argument("--agreement-name", help="name of the run that wrote the table")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args(argv)
+    args.model = None
 
     parts = {"wake": wake_part, "powerdown": powerdown_part, "spectrum": spectrum_part,
              "linearity": linearity_part, "agreement": agreement_part}
