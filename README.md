@@ -61,37 +61,50 @@ The converter figures come from the transistor schematics of the switch,
 drivers, comparator and buffer with junction areas and estimated wire loads,
 and from the extracted array (capacitance only). The block figures come from
 the schematics alone except where the array appears in the bench, and the
-array figures from the extracted array. Every figure below comes from one
-run of `.ci/run` on a clean clone on 2026-12-25 (`signoff run` on both
-configurations), unless another run is named. The converter benches run at
-reltol 1e-4, at which each of them gives the same codes at slow as at 1e-5
-(`make convergence`, table in 2.3). No mismatch was applied except where a
-sample count is given.
+array figures from the extracted array. Model figures come from the
+real-number model of the converter with its parameters taken, at the same
+corner, from block runs of those views. Every figure below comes from one run
+of `.ci/run` on a clean clone of commit d6fa7fb on 2026-12-25 (`signoff run`
+on both configurations, both SIGNOFF PASS), unless another run is named. The
+converter benches run at reltol 1e-4, at which each of them gives the same
+codes at slow as at 1e-5 (`make convergence`, table in 2.3). No mismatch was
+applied except where a sample count is given.
 
 ### 2.1 Rows of the specification
 
 The rows of the specification are judged as follows.
 
-| Row | Limit | Result | Corner | Bench |
-|---|---|---|---|---|
-| levels, worst code error of 12 DC levels | at most 1 LSB | 0 LSB typical and slow, 1 LSB fast (codes 10 and 245 read 9 and 246) | all | levels |
-| function_typical, sine residual against a fitted sine | at most 1 LSB | 0.29 LSB | typical | sine |
-| function_corners | at most 1 LSB | 0.29 typical, 0.61 slow, 0.49 fast | all | sine |
-| analog_power at 1 MS/s, full-scale input | at most 60 uW | 32.3 uW | typical | sine |
-| wake_first_conversion, 2 us after release | at most 1 LSB | 0 LSB at 0 C and 105 C | slow | wake |
-| powerdown_current, vdda and vref | at most 3 uA | 0.53 uA (the 2 uA ibias current is the bench's own and flows on) | fast | powerdown |
-| comparator_offset, sigma | at most 4 mV | 2.10 mV over 30 samples | typical | comparator_offset |
-| vcm_phase_margin, loaded by both arrays through their drivers | at least 55 deg | 94.1 to 96.3 deg | all | vcm_loop |
-| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | none | logic_reset |
-| model_agreement, model_sndr and the stretch rows | | not built | | |
-| logic_bench, logic_routed, logic_slack_slow, logic_slack_fast | | not built | | |
-| array_levels, extracted array with its real neighbours, worst residual | at most 1 LSB | 0.28 typical, 0.10 slow, 0.52 fast | all | array_levels |
-| array DRC and LVS | zero errors, match | zero errors, 324 devices and 18 ports match | | sar_cdac configuration |
+| Row | Limit | Result | Corner | View | Bench |
+|---|---|---|---|---|---|
+| levels, worst code error of 12 DC levels | at most 1 LSB | 0 LSB typical and slow, 1 LSB fast (codes 10 and 245 read 9 and 246) | all | transistors, extracted array | levels |
+| function_typical, sine residual against a fitted sine | at most 1 LSB | 0.29 LSB | typical | transistors, extracted array | sine |
+| function_corners | at most 1 LSB | 0.29 typical, 0.61 slow, 0.49 fast | all | transistors, extracted array | sine |
+| analog_power at 1 MS/s, full-scale input | at most 60 uW | 32.2 uW | typical | transistors, extracted array | sine |
+| wake_first_conversion, first conversion after release | at most 1 LSB | 0 LSB at 0 C and 105 C | slow | transistors, extracted array | wake |
+| powerdown_current, vdda and vref | at most 3 uA | 0.53 uA (the 2 uA ibias current is the bench's own and flows on) | fast | transistors, extracted array | powerdown |
+| comparator_offset, sigma | at most 4 mV | 2.10 mV over 30 samples | typical | schematic | comparator_offset |
+| vcm_phase_margin, loaded by both arrays through their drivers | at least 55 deg | 94.7 typical, 94.1 slow, 96.3 fast | all | schematic | vcm_loop |
+| model_agreement, model codes against transistor codes at the 12 levels | at most 1 LSB | 0 LSB at every corner | all | model and transistors | levels |
+| model_sndr, near Nyquist | at least 44 dB | 46.45 dB | slow | model | model_sine |
+| model_sndr_stretch (printed only) | at least 46 dB | 46.45 dB, met | slow | model | model_sine |
+| model_inl_stretch (printed only) | at most 0.7 LSB | 0.12 LSB, met | slow | model | model_sine |
+| logic_bench, failures of the self-checking bench around the model | 0 | 0 (209 codes checked) | none | RTL and model | logic_bench |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | none | RTL | logic_reset |
+| logic_routed, violations after detailed routing | 0 | 0 | none | routed netlist | logic_flow |
+| logic_slack_slow, worst setup or hold slack, 5 percent derate | at least 0 ns | 0.647 ns | slow Liberty | routed netlist | logic_flow |
+| logic_slack_fast | at least 0 ns | 0.204 ns | fast Liberty | routed netlist | logic_flow |
+| array_levels, extracted array with its real neighbours, worst residual | at most 1 LSB | 0.28 typical, 0.10 slow, 0.52 fast | all | extracted array | array_levels |
+| array DRC and LVS | zero errors, match | zero errors, 324 devices and 18 ports match | | drawn array | sar_cdac configuration |
+
+The wake benches start with vcm discharged and release pd 7.5 ns before the
+clock edge that catches it, so cycle 0 of the first conversion comes 1.94 us
+after release, the earliest that the asynchronous pd allows.
 
 The gain error at fast takes about 0.5 LSB at +/-1.10 V (the levels bench's
 residual before the LSB decision is 0.54 LSB off). C_p above the mean unit
 accounts for about 0.13 LSB of it, and most of the rest is the sampling
-switch's channel charge. It moves the two outer levels by one code there.
+switch's channel charge. It moves the two outer levels by one code there, and
+the model reads the same two codes.
 
 The project adds rows of its own, judged in the same run.
 
@@ -101,22 +114,31 @@ The project adds rows of its own, judged in the same run.
 | function_applied, sine error against the applied input | at most 1 LSB | 0.31 typical, 0.54 slow, 0.51 fast | all | sine |
 | wake_after_reset, first conversion after pd falls with a reset pulse | at most 1 LSB | 0 LSB at 0 C and 105 C | slow | wake_reset |
 | overrange_recovery, +1.25 V and -1.25 V then a mid-scale level | 0 LSB | 255, 0, then 128 as settled | all | overrange |
-| levels_mismatch, device and unit-capacitor mismatch | at most 1 LSB | 0 or 1 LSB in each of 6 samples | typical | levels |
+| levels_mismatch, device and unit-capacitor mismatch | at most 1 LSB | 1 LSB in 4 of 6 samples, 0 in the others | typical | levels |
 | comparator_decision, 2.3 mV held through reset | at most 20 ns | 3.1 fast, 4.1 typical, 9.0 slow | all | comparator_speed |
+| comparator_hold, earliest output move after the capturing clock edge | at least 32 ns | 33.4 typical, 34.1 slow, 33.2 fast | all | comparator_hold |
 | comparator_noise, .noise estimate | at most 600 uV | 115 typical, 120 slow, 126 fast | all | comparator_noise |
 | switch_distortion, third harmonic at 437.5 kHz, differential rms | at most 1.5 mV | 0.97 typical, 0.99 slow, 0.17 fast | all | switch |
 | array_weight_error, summed weight errors, worse side | at most 15 fF | 1.54 fF | all | array_figures |
 | array_centroids, worst plate centroid from the grid centre | at most 0.5 pitch | 0.5 pitch (plate 0) | none | array_centroids |
 
-### 2.2 Block and array figures
+The planted faults are caught in the same run: a plate driver with its
+request polarity swapped (driver_illegal_code), dout left without a reset
+(logic_reset), a sampling NMOS drawn a tenth wide (model_sndr) and two array
+units swapped in the layout (array_centroids).
+
+### 2.2 Block, array and model figures
 
 The following figures support the rows above.
 
 | Figure | Result | Corner | Bench |
 |---|---|---|---|
-| vcm at the first sampling edge after wake | 0.602 V at 0 C, 0.602 V at 105 C | slow | wake |
-| first conversion after wake against the fourth, top-plate voltage at the first comparison | 0.003 LSB | slow | wake, wake_reset |
+| vcm at the first sampling edge after wake | 0.602 V at 0 C, 0.601 V at 105 C | slow | wake |
+| first conversion after wake against the fourth, top-plate voltage at the first comparison | 0.002 LSB | slow | wake, wake_reset |
 | residual before the LSB decision against an ideal array, worst of 12 levels | 0.28 typical, 0.11 slow, 0.54 fast, 0.28 to 0.29 LSB over 6 mismatch samples | all | levels |
+| analog power with a full-scale sine | 32.2 typical, 28.1 slow, 39.1 fast (uW) | all | sine |
+| model SFDR, ENOB, DNL near Nyquist | 51.3 dB, 7.42 bits, 0.07 LSB (no missing code) | slow | model_sine |
+| model parameters: mean unit, C_p of top_p, noise (.noise estimate), tracking time constant | 92.0 fF, 82.4 fF, 120 uV, 14.5 ns at slow; 80.7 fF, 80.7 fF, 115 uV, 12.0 ns typical; 70.3 fF, 79.4 fF, 126 uV, 10.3 ns fast | all | levels, model_sine |
 | comparator input capacitance, reset phase | 31.3 fF (AC) | typical | array_figures |
 | sampling switch on-resistance at 0.6 V, variation over 0.05 to 1.15 V | 251 ohm, 1008 ohm | slow | switch |
 | sampling switch capacitance when open | 12.5 fF | slow | switch |
@@ -130,16 +152,17 @@ The following figures support the rows above.
 ### 2.3 Tolerance of the converter benches
 
 `make convergence` ran every converter bench at slow at reltol 1e-4 and 1e-5,
-on the extracted array, on 2026-12-25. The codes agree at both settings.
+on the extracted array, on 2026-12-25, after the clock-gated control and the
+present wake benches were in place. The codes agree at both settings.
 
 | Bench | Codes at 1e-4 and at 1e-5 |
 |---|---|
-| sine | the same 16 codes, fit residual 0.607 LSB at both |
-| levels | 10 140 245 115 224 94 203 73 182 52 161 31 at both |
+| sine | 233 53 161 141 68 222 11 248 22 202 94 114 187 33 244 7 at both, fit residual 0.607 LSB |
+| levels | 10 140 245 115 224 94 203 73 182 52 161 31 at both, and the model's codes equal them |
 | wake, 0 C and 105 C | 240 240 240 240 at both |
 | wake_reset, 0 C and 105 C | 240 240 240 240 at both |
 | overrange | 255 0 128 128 at both |
-| powerdown | no codes; supply current 0.0068 uA at both |
+| powerdown | no codes; supply current 0.0065 uA at both |
 
 ### 2.4 Crossings
 
@@ -175,10 +198,10 @@ make test
 Both need the tools of the machine image: ngspice 45 with d_cosim, Verilator,
 Icarus Verilog, Magic, netgen and KLayout, Yosys and OpenROAD with the
 OpenROAD flow scripts under $FLOW_HOME, the sky130A PDK under $PDK_ROOT,
-Python 3 with numpy, scipy and pytest (installed by `make deps`), and the
+Python 3 with numpy, scipy, pytest and matplotlib (installed by `make deps`), and the
 sign-off command `signoff`. Both build the control library and the array
 layout (`make build`). `.ci/run` installs the packages and runs `make test` on
-a clean clone, in about 10 minutes on 8 cores.
+a clean clone, in about 15 minutes on 8 cores.
 
 Longer runs stay outside CI and are recorded in Section 2.
 
@@ -189,6 +212,7 @@ Longer runs stay outside CI and are recorded in Section 2.
 | `make blocks` | block benches that no row uses, at every corner |
 | `make model-compare` | the model against the transistors on the sine deck's 16 conversions at every corner, table in build/model_compare.txt |
 | `make layout-picture` | doc/sar_cdac_layout.png from the built layout |
+| `make datasheet-plots` | the datasheet's curves (doc/datasheet_*.png) from their runs |
 
 `signoff` is the project's sign-off and a required tool. Its last line decides:
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
@@ -223,12 +247,15 @@ the next cycle 0. Every analog control is driven by a flip-flop or a
 clock-gating cell, and the conversion and comparator clocks stop in
 power-down. After pd falls, the buffer is released and wake is high for 16
 cycles from the third rising edge, and cycle 0 of the first conversion comes
-32 rising edges after the edge at which pd fell. A conversion cut short by pd
+on the 32nd rising edge after the last edge that still saw pd high, so 1.94
+to 2.0 us after an asynchronous release. A conversion cut short by pd
 publishes nothing, and dout keeps the last completed code. rst_n clears dout
 and valid and returns every analog control to its power-down state at once,
 so the plates return to vcm as vcm is pulled low.
 
 ## 6. Documents
 
-doc/design_review.rst holds the review findings and the runs that cover them.
-doc/failures.rst records each design failure met, with its cause and fix.
+doc/datasheet.rst is the macro's datasheet, with its curves. doc/model.rst
+describes the real-number model of the converter, its parameters and its
+benches. doc/design_review.rst holds the review findings and the runs that
+cover them. doc/failures.rst records each design failure met, with its cause and fix.
