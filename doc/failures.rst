@@ -442,8 +442,9 @@ the model takes a signed, level-dependent aperture.
 
 A quartic fit of the tracking time constant missed the switch's seventh
 harmonic at slow (-81.6 dBc in the model against -55.7 dBc from a one-off
-tracking run of the transistors at slow, not kept as a bench). A sixth-order fit gives it, and SNDR at slow moved
-from 46.74 to 46.45 dB (model_sine at slow).
+tracking run of the transistors at slow, not kept as a bench). A sixth-order
+fit gives it, and SNDR at slow moved from 46.74 to 46.45 dB (model_sine at
+slow).
 
 10.3 Injection in the model's defaults
 --------------------------------------
@@ -457,7 +458,7 @@ fitted values.
 10.4 Higher harmonics of the sampling switch
 --------------------------------------------
 
-No row was missed, but at slow the switch's fifth and seventh harmonics
-(-50.3 and -55.7 dBc in the tracking run of 10.2) are larger than
-its third, which the switch_distortion row judges. The fifth sets the model's
-SFDR of 51.3 dB at slow.
+No row was missed, but at slow the switch's fifth and seventh harmonics (-50.3
+and -55.7 dBc in the tracking run of 10.2) are larger than its third, which
+the switch_distortion row judges. The fifth sets the model's SFDR of 51.3 dB
+at slow.
