@@ -108,7 +108,8 @@ The macro has the following pins.
    * - rst_n
      - input
      - Asynchronous reset, active low, released through a two-stage
-       synchroniser. Reset is the powered-down state.
+       synchroniser. Reset is the powered-down state, and it clears dout and
+       valid.
    * - pd
      - input
      - Power-down, active high, synchronised by two flip-flops
@@ -182,8 +183,8 @@ below ground. While pd is high the sampling switches stay closed, every plate
 stays on vcm through its transmission gate, vcm sits at vssa, and the ibias
 diode stays biased, so no node floats.
 
-Wake-up follows the fall of pd. The table counts rising edges of clk after the
-edge at which pd falls.
+Wake-up follows the fall of pd. The table counts rising edges of clk from the
+first edge at which pd is low.
 
 .. list-table::
    :header-rows: 1
@@ -199,11 +200,14 @@ edge at which pd falls.
    * - 19
      - wake falls after 16 cycles, which ends the buffer's boost leg
    * - 32
-     - Cycle 0 of the first conversion (2.0 us after the edge at which pd
-       fell). Its sampling edge follows 7.5 cycles later.
+     - Cycle 0 of the first conversion, 31 periods after edge 1. Its sampling
+       edge follows 7.5 cycles later.
 
-vcm must be within 0.1 V of 0.6 V at the first sampling edge. Leaving reset
-with pd low runs the same wake-up sequence.
+Because pd is asynchronous, cycle 0 of the first conversion comes 1.94 to
+2.0 us after pd falls, and its sampling edge 2.41 to 2.47 us after. A fall of
+pd just before a rising edge gives the earliest start, which the wake-up
+testbenches use. vcm must be within 0.1 V of 0.6 V at the first sampling
+edge. Leaving reset with pd low runs the same wake-up sequence.
 
 5. Electrical characteristics
 =============================
@@ -243,15 +247,15 @@ The wake-up figures are also taken at slow and 105 C. The testbenches drive
 the macro through real source impedances: vref through 100 ohm, each input
 through 1 kohm, clk through 50 ohm with 1 ns edges, and ibias as 2 uA with
 10 Mohm and 1 pF. Converter runs use reltol 1e-4, at which every converter
-bench gave the same codes at slow as at 1e-5 (``make convergence``,
-2026-12-25). No mismatch is applied unless a sample count is given. Noise
-figures are estimates from .noise, because ngspice devices are silent in a
-transient.
+testbench gave the same codes at slow as at 1e-5 (``make convergence``,
+2026-12-25, outside CI). No mismatch is applied unless a sample count is
+given. Noise figures are estimates from .noise, because ngspice devices are
+silent in a transient.
 
 5.2 Views and runs
 ------------------
 
-Each figure names the view it was simulated on.
+Each figure names the view it was simulated on, from the list below.
 
 .. list-table::
    :header-rows: 1
@@ -261,17 +265,20 @@ Each figure names the view it was simulated on.
      - Netlist
    * - schematic
      - Transistor schematics with junction areas and estimated wire loads
-   * - schematic, extracted array
-     - Schematics of the switch, drivers, comparator and buffer, with the
-       extracted capacitor array (capacitance only) and the control logic
-       co-simulated in ngspice
-   * - extracted layout
+   * - schematic blocks, extracted array
+     - Schematics of the switch, drivers, comparator and buffer with the
+       extracted capacitor array (capacitance only). In converter runs the
+       control logic is co-simulated in ngspice.
+   * - extracted array
      - The drawn capacitor array, extracted for capacitance only
-   * - drawn layout
+   * - drawn array
      - The unit placement read from the built array layout
    * - model
-     - The real-number SystemVerilog model, parameterised from block runs at
-       the same corner
+     - The real-number model of Section 6, with its parameters taken from
+       block runs of the schematic blocks and the extracted array at the
+       same corner
+   * - RTL, routed netlist
+     - The control logic in Icarus, and as placed and routed on sky130hd
 
 Each figure also names its run, from the list below.
 
@@ -282,15 +289,21 @@ Each figure also names its run, from the list below.
    * - Run
      - What was run
    * - CI
-     - ``.ci/run`` on a clean clone on 2026-12-25 (``signoff run`` on both
-       configurations), the run of the README's results tables
-   * - DS
-     - ``tools/plot_datasheet.py --parts wake powerdown`` on 2026-12-25 at
-       commit faa9eae (clock-gated control logic), which ran ``signoff sim``
-       of the wake bench at slow and 0 C and of the powerdown bench at fast
-       (``--samples 0 -j 1``)
+     - The CI run of 2026-12-25 (sign-off of commit d6fa7fb): ``.ci/run`` on
+       a clean clone, which passed the tests and ran ``signoff run`` on both
+       configurations, each ending in SIGNOFF PASS
    * - MODEL
-     - open
+     - ``signoff sim`` of the model_sine testbench at typical and fast on
+       2026-12-25 at commit f0e9cb1 (``--samples 0 -j 1``), outside CI
+   * - COMPARE
+     - ``make model-compare`` on 2026-12-25 at commit f0e9cb1, which ran the
+       model_compare testbench at typical, slow and fast, outside CI
+
+Commit f0e9cb1 differs from d6fa7fb only in the script, tests and make target
+that draw the curves of Section 7. CI runs the model_sine testbench at slow
+alone, so the model's spectrum and code-density figures at typical and fast
+come from MODEL. No transistor record was long enough for SNDR, INL or DNL,
+so those figures come from the model only.
 
 5.3 Converter
 -------------
@@ -298,7 +311,10 @@ Each figure also names its run, from the list below.
 The converter figures below come from the typical, slow and fast corners.
 Typ is the typical corner, and Min and Max are the extremes over the three
 corners, with the corner named. Where a figure was taken at one corner or
-over mismatch samples only, this is named beside it.
+over mismatch samples only, this is named beside it. The sine testbench
+converts 16 samples of a 437.5 kHz sine at -0.5 dBFS, and the model_sine
+testbench 4096 samples of a coherent 437.3 kHz sine at -0.5 dBFS and a ramp
+of 8192 conversions across 1.025 full scales.
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +332,7 @@ over mismatch samples only, this is named beside it.
      - 0
      - 1 (fast)
      - LSB
-     - schematic, extracted array
+     - schematic blocks, extracted array
      - CI
    * - Residual before the LSB decision against an ideal array, worst of 12
        levels
@@ -324,7 +340,7 @@ over mismatch samples only, this is named beside it.
      - 0.28
      - 0.54 (fast)
      - LSB
-     - schematic, extracted array
+     - schematic blocks, extracted array
      - CI
    * - Worst code error of 12 DC levels with device and unit-capacitor
        mismatch, 6 samples at typical
@@ -332,29 +348,28 @@ over mismatch samples only, this is named beside it.
      -
      - 1
      - LSB
-     - schematic, extracted array
+     - schematic blocks, extracted array
      - CI
    * - Residual before the LSB decision with mismatch, 6 samples at typical
      - 0.28
      -
      - 0.29
      - LSB
-     - schematic, extracted array
+     - schematic blocks, extracted array
      - CI
-   * - Worst residual of a 437.5 kHz sine at -0.5 dBFS against a fitted sine,
-       16 conversions
+   * - Worst residual of the 16-sample sine against a fitted sine
      - 0.29 (typical)
      - 0.29
      - 0.61 (slow)
      - LSB
-     - schematic, extracted array
+     - schematic blocks, extracted array
      - CI
    * - Worst error of the same sine against the applied input
      - 0.31 (typical)
      - 0.31
      - 0.54 (slow)
      - LSB
-     - schematic, extracted array
+     - schematic blocks, extracted array
      - CI
    * - Code error of a mid-scale level converted after +1.25 V and -1.25 V
        (which read 255 and 0)
@@ -362,60 +377,82 @@ over mismatch samples only, this is named beside it.
      - 0
      - 0
      - LSB
-     - schematic, extracted array
+     - schematic blocks, extracted array
      - CI
-   * - SNDR, sine near Nyquist, slow, extracted unit capacitors
-     -
-     -
-     - open
+   * - SNDR of the 4096-sample sine
+     - 46.45 (slow)
+     - 48.85
+     - 49.40 (fast)
      - dB
      - model
-     - MODEL
+     - CI (slow), MODEL
    * - SFDR, same record
-     -
-     -
-     - open
+     - 51.3 (slow)
+     - 59.3
+     - 67.5 (fast)
      - dB
      - model
-     - MODEL
+     - CI (slow), MODEL
    * - ENOB, same record
-     -
-     -
-     - open
+     - 7.42 (slow)
+     - 7.82
+     - 7.91 (fast)
      - bit
      - model
-     - MODEL
-   * - INL, worst
-     - open
-     - open
-     - open
+     - CI (slow), MODEL
+   * - INL, worst, code density of the ramp, end-point line
+     - 0.059 (fast)
+     - 0.060
+     - 0.120 (slow)
      - LSB
      - model
-     - MODEL
-   * - DNL, worst
-     - open
-     - open
-     - open
+     - CI (slow), MODEL
+   * - DNL, worst, same record
+     - 0.067 (fast)
+     - 0.069
+     - 0.071 (slow)
      - LSB
      - model
-     - MODEL
-   * - Model code against transistor code at each of 12 levels, worst
-     - open
-     - open
-     - open
+     - CI (slow), MODEL
+   * - Missing codes, same record
+     - 0
+     - 0
+     - 0
+     -
+     - model
+     - CI (slow), MODEL
+   * - Model code against transistor code at each of the 12 DC levels, worst
+     - 0
+     - 0
+     - 0
      - LSB
-     - model, schematic, extracted array
-     - MODEL
+     - model, schematic blocks, extracted array
+     - CI
+   * - Model code against transistor code at each of the 16 sine samples,
+       worst
+     - 0 (typical)
+     - 0
+     - 1 (slow, fast)
+     - LSB
+     - model, schematic blocks, extracted array
+     - COMPARE
 
 The gain error at fast takes about 0.5 LSB at +/-1.10 V. C_p above the mean
 unit accounts for about 0.13 LSB of it, and most of the rest is the sampling
-switch's channel charge. It moves the two outer levels by one code at fast.
+switch's channel charge. It moves the two outer levels by one code at fast,
+and the model reads the same two codes.
 
 5.4 Power and wake-up
 ---------------------
 
 Supply figures are the average vdda and vref current or power. The 2 uA into
 ibias comes from the host, keeps flowing in power-down, and is not counted.
+The wake-up figures come from the wake testbench and, where named, from the
+wake_reset testbench. The wake testbench releases pd 7.5 ns before a rising
+clock edge, so cycle 0 of the first conversion comes 1.94 us after the
+release. The wake_reset testbench releases pd at the same instant and pulls
+rst_n low for 100 ns from 10 ns later, which delays the first conversion by
+four clock periods.
 
 .. list-table::
    :header-rows: 1
@@ -428,55 +465,56 @@ ibias comes from the host, keeps flowing in power-down, and is not counted.
      - Unit
      - View
      - Run
-   * - Analog power at 1 MS/s, full-scale input, vdda and vref
-     -
-     - 32.3
-     -
+   * - Analog power at 1 MS/s, 16-sample sine, vdda and vref
+     - 28.1 (slow)
+     - 32.2
+     - 39.1 (fast)
      - uW
-     - schematic, extracted array
+     - schematic blocks, extracted array
      - CI
-   * - Power-down current, vdda and vref, fast
+   * - Power-down current, vdda and vref, fast, average over the last 2 us
+       of an 8 us run
      -
      -
-     - open
+     - 0.53
      - uA
-     - schematic, extracted array
-     - open
-   * - First conversion 2 us after release against the settled code, slow,
-       0 C and 105 C
+     - schematic blocks, extracted array
+     - CI
+   * - First conversion after release against the settled code, slow, 0 C
+       and 105 C
      -
      -
-     - open
+     - 0
      - LSB
-     - schematic, extracted array
-     - open
-   * - Same, with a 100 ns reset pulse at release
+     - schematic blocks, extracted array
+     - CI
+   * - Same, wake_reset testbench
      -
      -
-     - open
+     - 0
      - LSB
-     - schematic, extracted array
-     - open
+     - schematic blocks, extracted array
+     - CI
    * - Top-plate voltage at the first comparison after wake against the
-       fourth conversion, slow
+       fourth conversion, slow, both testbenches, 0 C and 105 C
      -
      -
-     - open
+     - 0.002
      - LSB
-     - schematic, extracted array
-     - open
-   * - vcm at the first sampling edge after wake, slow, 0 C and 105 C
-     - open
+     - schematic blocks, extracted array
+     - CI
+   * - vcm at the first sampling edge after wake, slow
+     - 0.601 (105 C)
      -
-     - open
+     - 0.602 (0 C)
      - V
-     - schematic, extracted array
-     - open
+     - schematic blocks, extracted array
+     - CI
 
 5.5 Comparator, Vcm buffer, switch and drivers
 ----------------------------------------------
 
-The block figures below come from the block testbenches. A block bench
+The block figures below come from the block testbenches. A block testbench
 simulates the extracted array wherever the array appears in it.
 
 .. list-table::
@@ -504,47 +542,56 @@ simulates the extracted array wherever the array appears in it.
      - uV rms
      - schematic
      - CI
-   * - Comparator decision time, 2.3 mV held through reset
+   * - Comparator decision time, 2.3 mV over 0.45 to 0.75 V of common mode,
+       held through reset
      - 3.1 (fast)
      - 4.1
      - 9.0 (slow)
      - ns
      - schematic
      - CI
+   * - Earliest comparator output move after the comp_clk edge that captures
+       it, at the logic pin
+     - 33.2 (fast)
+     - 33.4
+     - 34.1 (slow)
+     - ns
+     - schematic
+     - CI
    * - Comparator input capacitance, reset phase (AC)
-     -
+     - 30.8 (fast)
      - 31.3
-     -
+     - 32.1 (slow)
      - fF
      - schematic
      - CI
    * - Vcm buffer phase margin, loaded by both arrays through their drivers
-     - 94.1
-     -
-     - 96.3
+     - 94.1 (slow)
+     - 94.7
+     - 96.3 (fast)
      - deg
-     - schematic, extracted array
+     - schematic blocks, extracted array
      - CI
    * - Sampling switch on-resistance at 0.6 V
-     -
-     -
+     - 135 (fast)
+     - 153
      - 251 (slow)
      - ohm
-     - schematic, extracted array
+     - schematic blocks, extracted array
      - CI
    * - Sampling switch on-resistance variation over 0.05 to 1.15 V
-     -
-     -
+     - 149 (fast)
+     - 381
      - 1008 (slow)
      - ohm
-     - schematic, extracted array
+     - schematic blocks, extracted array
      - CI
    * - Sampling switch capacitance, open
-     -
-     -
+     - 10.8 (fast)
+     - 11.6
      - 12.5 (slow)
      - fF
-     - schematic, extracted array
+     - schematic blocks, extracted array
      - CI
    * - Third harmonic of a tracked 437.5 kHz full-scale sine, differential
        rms
@@ -552,7 +599,7 @@ simulates the extracted array wherever the array appears in it.
      - 0.97
      - 0.99 (slow)
      - mV
-     - schematic, extracted array
+     - schematic blocks, extracted array
      - CI
    * - Plate distance from vcm with both driver controls high
      - 0
@@ -562,8 +609,8 @@ simulates the extracted array wherever the array appears in it.
      - schematic
      - CI
 
-The run's table gives the phase margin as a range over the three corners
-only, so no typical value is stated.
+The control's timing constraints take 32 ns as the minimum input delay of
+the comparator outputs, below the earliest output move in the table.
 
 5.6 Capacitor array
 -------------------
@@ -590,162 +637,224 @@ carries that double count.
      - 75.6
      - 87.0 (slow)
      - fF
-     - extracted layout
+     - extracted array
      - CI
    * - Mean unit of the array
      - 70.3 (fast)
      - 80.7
      - 92.0 (slow)
      - fF
-     - extracted layout
+     - extracted array
      - CI
    * - c0, double count of one unit extracted alone
      - 3.65
      - 3.65
      - 3.65
      - fF
-     - extracted layout
+     - extracted array
      - CI
-   * - C_p a side (array, comparator, open switch, 15 fF wire estimate)
+   * - C_p of top_p (array, comparator, open switch, 15 fF wire estimate)
      - 80.0 (fast)
      - 81.3
      - 83.0 (slow)
      - fF
-     - extracted layout
+     - extracted array
      - CI
    * - Margin of C_p inside C_u,eff +/- 0.4 C_u
      - 16.1 (fast)
      - 29.4
      - 29.4 (typical)
      - fF
-     - extracted layout
+     - extracted array
      - CI
    * - top_p to top_n coupling
      -
      - 1.09
      -
      - fF
-     - extracted layout
+     - extracted array
      - CI
    * - Summed plate weight errors against the mean unit, worse side
      -
      - 1.54
      -
      - fF
-     - extracted layout
+     - extracted array
      - CI
    * - Largest plate weight error against its own budget (plate 0)
      -
      - 0.43
      -
      -
-     - extracted layout
+     - extracted array
      - CI
    * - Worst plate centroid from the grid centre (plate 0)
      -
      - 0.5
      -
      - pitch
-     - drawn layout
+     - drawn array
      - CI
    * - Worst residual of the array with its schematic neighbours, 12 levels
      - 0.10 (slow)
      - 0.28
      - 0.52 (fast)
      - LSB
-     - extracted layout, schematic neighbours
+     - extracted array, schematic neighbours
      - CI
 
-The array is 185.6 x 149.7 um. DRC gave zero errors and LVS matched 324
+The array is 185.6 x 149.7 um. DRC reported no violation and LVS matched 324
 devices and 18 ports in the same run.
 
 5.7 Control logic
 -----------------
 
-The control logic is judged in Icarus and through the kit's OpenROAD flow on
-sky130hd.
+The control logic is simulated in Icarus and placed and routed through the
+stock OpenROAD flow on sky130hd, which times it at the slow and fast Liberty
+corners with a 5 % derate. Its results are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 14 14 20
+   :widths: 52 10 8 20 10
 
    * - Parameter
      - Result
      - Unit
+     - View
      - Run
-   * - Unknown outputs after reset in Icarus
-     - open
+   * - Unknown outputs after reset (189 checks)
+     - 0
      -
-     - open
-   * - Failures of the self-checking bench around the model
-     - open
+     - RTL
+     - CI
+   * - Failures of the self-checking testbench around the model (209 codes,
+       pd at every cycle position with the clock running and stopped, reset
+       in mid-conversion, wake timing)
+     - 0
      -
-     - open
-   * - Routing violations
-     - open
+     - RTL, model
+     - CI
+   * - Violations after detailed routing
+     - 0
      -
-     - open
-   * - Worst slack at slow, 5 % derate
-     - open
+     - routed netlist
+     - CI
+   * - Worst setup or hold slack, slow Liberty corner
+     - 0.647
      - ns
-     - open
-   * - Worst slack at fast, 5 % derate
-     - open
+     - routed netlist
+     - CI
+   * - Worst setup or hold slack, fast Liberty corner
+     - 0.204
      - ns
-     - open
+     - routed netlist
+     - CI
 
-6. Typical characteristics
+6. Converter model
+==================
+
+The converter model runs the control logic of the macro in Icarus around a
+real-number sampling switch, capacitor array and comparator. It reacts only
+to the control's outputs, so the model and the transistors share one
+conversion sequence. Each top plate tracks its input through a
+level-dependent time constant and is held a level-dependent aperture after
+the sampling edge, with a charge-injection step and kT/C noise. Each plate
+move redistributes charge through the extracted plate weights, C_p and the
+coupling of the two top plates, and the comparator decides with its offset
+and seeded noise. The reference and vcm are ideal, so the model shows no
+wake-up. Section 1 of "SAR converter macro: converter model" describes it.
+
+Each model testbench takes its parameters from block runs at its own
+corner: AC runs of the extracted array, the comparator input and the open
+switch, the comparator's offset and noise testbenches, a tracking and hold
+run of the analog core that gives the time constant, aperture and
+injection, and a run of the control library for the logic delay. Section 2
+of that document lists the parameters, their block runs and their values at
+each corner. The logic testbench runs the model on its defaults instead.
+
+The model reproduced the transistor codes at the 12 DC levels exactly at
+every corner (Section 5.3). On the 16 samples of the sine testbench it
+matched the transistors at typical, and read one code nearer mid-scale in 2
+samples at slow (the two peaks, +/-1.13 V) and 4 at fast (+/-1.01 V and
++/-0.74 V), as Section 7.3 shows. The model's SNDR at slow, 46.45 dB, meets the
+specification's 44 dB and its stretch target of 46 dB.
+
+7. Typical characteristics
 ==========================
 
-6.1 Spectrum
+The curves of this section are drawn by ``make datasheet-plots`` from the
+runs of Section 5.2, and each names its view, testbench, conditions and run
+below the plot. The spectrum, code-density and power-down figures are
+computed again from the records and must agree with those that the
+testbenches printed in the same run.
+
+7.1 Spectrum
 ------------
 
-The spectrum comes from the model's sine record near Nyquist at slow, 1.62 V,
-with the unit capacitors of the extracted array. The figure and its record
-length are open.
+The figure shows the spectrum of the model's 4096 samples of a coherent
+437.3 kHz sine (1791 periods) at -0.5 dBFS, at slow, 1.62 V and 0 C, without
+a window (view model; run CI). SNDR is 46.45 dB, SFDR 51.3 dB and ENOB 7.42
+bit. The largest spur is the fifth harmonic of the tracking switch, which
+aliases to 187 kHz.
 
-6.2 INL and DNL
+.. image:: datasheet_spectrum.png
+   :width: 640
+
+7.2 INL and DNL
 ---------------
 
-INL and DNL come from the code density of the model's ramp record at slow.
-The figure and its record length are open.
+The figure shows DNL and INL from the code density of the model's ramp of
+8192 conversions across 1.025 full scales, about 31 conversions a code, at
+slow, 1.62 V and 0 C (view model; run CI). INL is taken against the
+end-point line. The worst INL is 0.12 LSB and the worst DNL 0.07 LSB, and
+no code is missing.
 
-6.3 Model against transistors
+.. image:: datasheet_linearity.png
+   :width: 640
+
+7.3 Model against transistors
 -----------------------------
 
-The model converts the same 16-conversion sine record as the sine bench on
-transistors, at each corner, and the two are compared code by code. The
-figure is open.
+The figure sets the model's codes against those of the transistors for the
+16 samples of the 437.5 kHz sine at -0.5 dBFS, at typical, slow and fast
+(views model and schematic blocks with the extracted array; run COMPARE).
+The model matches every code at typical, differs by one code in 2 samples at
+slow and in 4 at fast, and never by more.
 
-6.4 Wake-up
+.. image:: datasheet_agreement.png
+   :width: 640
+
+7.4 Wake-up
 -----------
 
-The figure shows vcm and the first four codes after pd falls, at slow, 1.62 V
-and 0 C, for an input at the centre of code 240. pd falls 1 ns after a rising
-clock edge, after 1.28 us of power-down from the start of the run, so vcm has
-fallen to 0.22 V at release rather than to vssa. vcm reads 0.602 V at the first
-sampling edge, 2.47 us after release, and the four codes are 240 (view
-schematic, extracted array; run DS).
+The figure shows vcm and the first four codes after pd falls, at slow,
+1.62 V and 0 C, for an input at the centre of code 240 (view schematic
+blocks, extracted array; run CI). The run starts with vcm at 0 V, as after a
+long sleep. When the control first closes the sampling switches, 64 ns into
+the run, the top plates move from their initial levels to the inputs and
+pull vcm to -0.19 V. This step comes from the testbench's initial state, because
+in a long sleep the top plates already track the inputs. vcm has recovered
+to -0.06 V when pd falls, 1.34 us into the run and 7.5 ns before a rising
+clock edge. It reads 0.602 V at the first sampling edge, 2.42 us after the
+release, and the four codes are 240.
 
 .. image:: datasheet_wake.png
    :width: 640
 
-6.5 Power-down current
+7.5 Power-down current
 ----------------------
 
 The figure shows the vdda and vref current through power-down entry at fast,
-1.98 V and 105 C. The input is +1.0 V differential, pd rises 2.54 us into the
-run, and clk stops after the four rising edges that the sequence needs. The current is averaged over the last 2 us of an 8 us run and reads
-0.528 uA there, and vcm ends at 4.6 mV (view schematic, extracted array;
-run DS).
+1.98 V and 105 C, with +1.0 V differential at the input (view schematic
+blocks, extracted array; run CI). pd rises 2.54 us into the run, and clk
+stops after the four rising edges that the sequence needs. The current
+averaged over the last 2 us of the 8 us run is 0.528 uA, nearly all of it
+from vdda, and vcm ends at 4.3 mV.
 
 .. image:: datasheet_powerdown.png
    :width: 640
 
-The curves of this section are drawn by ``make datasheet-plots``
-(tools/plot_datasheet.py), which runs the benches or reads their run folders.
-
-7. Layout
+8. Layout
 =========
 
 The array is 185.6 x 149.7 um. Its 16 x 16 grid of plate units and two spares
@@ -753,7 +862,9 @@ is placed inside a one-unit dummy ring at a pitch of 9.0 x 7.54 um. Each plate
 takes groups of units mirrored about the vertical axis between top_p and
 top_n, so every plate but plate 0 is centred exactly and plate 0 lies half a
 pitch off. The picture shows the layout as the Magic script builds it
-(``make layout-picture``, metal1 not drawn).
+(``make layout-picture``, metal1 not drawn, view drawn array). It was
+committed with the array's script at commit a9fc05e, and neither the script
+nor the netlist generator has changed since, so it shows the array of run CI.
 
 .. image:: sar_cdac_layout.png
    :width: 640
