@@ -57,8 +57,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds", type=Path)
     parser.add_argument("png", type=Path)
-    parser.add_argument("--width", type=int, default=900)
-    parser.add_argument("--height", type=int, default=900)
+    parser.add_argument("--width", type=int, default=800)
+    parser.add_argument("--height", type=int, default=800)
     args = parser.parse_args(argv)
     if not args.gds.is_file():
         print(f"plot_layout: {args.gds}: no such layout", file=sys.stderr)
