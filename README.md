@@ -138,6 +138,7 @@ The following figures support the rows above.
 | residual before the LSB decision against an ideal array, worst of 12 levels | 0.28 typical, 0.11 slow, 0.54 fast, 0.28 to 0.29 LSB over 6 mismatch samples | all | levels |
 | analog power with a full-scale sine | 32.2 typical, 28.1 slow, 39.1 fast (uW) | all | sine |
 | model SFDR, ENOB, DNL near Nyquist | 51.3 dB, 7.42 bits, 0.07 LSB (no missing code) | slow | model_sine |
+| model against transistors on the sine deck's 16 conversions, codes that differ (`make model-compare` on 2026-12-25 at commit f0e9cb1, outside CI) | none typical, 2 slow, 4 fast, each by one code toward mid-scale | all | model_compare |
 | model parameters: mean unit, C_p of top_p, noise (.noise estimate), tracking time constant | 92.0 fF, 82.4 fF, 120 uV, 14.5 ns at slow; 80.7 fF, 80.7 fF, 115 uV, 12.0 ns typical; 70.3 fF, 79.4 fF, 126 uV, 10.3 ns fast | all | levels, model_sine |
 | comparator input capacitance, reset phase | 31.3 fF (AC) | typical | array_figures |
 | sampling switch on-resistance at 0.6 V, variation over 0.05 to 1.15 V | 251 ohm, 1008 ohm | slow | switch |
