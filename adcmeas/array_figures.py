@@ -164,9 +164,9 @@ FAILED = re.compile(r"^\s*(error|fatal)|not available|no such vector|singular ma
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
 
 
-def run_ngspice(deck, folder, name):
+def run_ngspice(deck, folder, name, init=SPICEINIT):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(init)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,

@@ -10,15 +10,15 @@ the blocks, the array as extracted.
 import math
 import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import LSB_V
-from .array_figures import (FAILED, FIXED, SIDES, TOP_WIRE_FF, WEIGHTS, FigureError,
-                            array_deck, array_rows, loads_deck, read_printed)
+from .array_figures import (FIXED, SIDES, TOP_WIRE_FF, WEIGHTS, FigureError,
+                            array_deck, array_rows, loads_deck, read_printed,
+                            run_ngspice)
 from .conversions import crossings
 from .conversions import read_waves as read_wave_table
 from .model import PLATES, ModelError, check_parameters
@@ -119,20 +119,10 @@ def plain_deck(deck, header, netlist):
 
 def run_spice(text, folder, name):
     """Run one deck in its own folder; the log, or ModelError on any failure."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise ModelError(f"ngspice exited with {result.returncode} on {path}")
-    for line in log.splitlines():
-        if FAILED.search(line):
-            raise ModelError(f"{path}: {line.strip()}")
-    return log
+    try:
+        return run_ngspice(text, Path(folder), name, SPICEINIT)
+    except FigureError as error:
+        raise ModelError(str(error)) from None
 
 
 def read_waves(path, names):
