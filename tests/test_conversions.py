@@ -9,6 +9,7 @@ from adcmeas import LSB_V
 from adcmeas.conversions import (COMPARATOR_CLOCK, DOUT, INPUTS, SAMPLE, TOP_PLATES, VALID,
                                  ideal_code, main, measure, read_conversions, read_waves)
 from adcmeas.records import RecordError
+from conftest import write_wave_table
 
 SUPPLY = 1.8
 PERIOD = 1e-6
@@ -65,12 +66,7 @@ def write_record(path, codes, inputs, top=None, extra=True, end=None):
         columns[TOP_PLATES[0]] = 0.6 + difference / 2
         columns[TOP_PLATES[1]] = 0.6 - difference / 2
 
-    names = list(columns)
-    rows = [" time " + " ".join(names)]
-    for index, time in enumerate(times):
-        rows.append(f" {time:.8e} " + " ".join(f"{columns[name][index]:.6e}" for name in names))
-    path.write_text("\n".join(rows) + "\n")
-    return path
+    return write_wave_table(path, times, columns)
 
 
 # ------------------------------------------------------------------------------

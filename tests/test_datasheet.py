@@ -13,6 +13,7 @@ from adcmeas import LSB_V
 from adcmeas.conversions import DOUT, INPUTS, SAMPLE, VALID, read_waves
 from adcmeas.linearity import code_density
 from adcmeas.records import RecordError
+from conftest import write_wave_table
 from adcmeas.spectrum import analyse
 
 SCRIPT = Path(__file__).resolve().parent.parent / "tools" / "plot_datasheet.py"
@@ -27,15 +28,6 @@ FIRST_EDGE = 3.5e-6
 PERIOD = 1e-6
 TAU = 0.4e-6
 PNG_LIMIT = 100_000
-
-
-def wave_table(path, times, columns):
-    names = list(columns)
-    rows = [" time " + " ".join(names)]
-    for index, time in enumerate(times):
-        rows.append(f" {time:.8e} " + " ".join(f"{columns[name][index]:.6e}" for name in names))
-    path.write_text("\n".join(rows) + "\n")
-    return path
 
 
 # ------------------------------------------------------------------------------
@@ -64,7 +56,7 @@ def wake_record(path, codes, vcm_end=0.6):
     differential = (codes[-1] - 127.5) * LSB_V
     columns[INPUTS[0]] = np.full(times.shape, 0.6 + differential / 2)
     columns[INPUTS[1]] = np.full(times.shape, 0.6 - differential / 2)
-    return wave_table(path, times, columns)
+    return write_wave_table(path, times, columns)
 
 
 def wake_waves(path):
@@ -117,7 +109,7 @@ def powerdown_record(path, asleep_ua=0.5, awake_ua=40.0, end=8e-6, pd_rise=2.5e-
         datasheet.CLOCK: clock,
         datasheet.POWERDOWN: np.where(times >= pd_rise, SUPPLY, 0.0),
     }
-    return wave_table(path, times, columns)
+    return write_wave_table(path, times, columns)
 
 
 def powerdown_waves(path):
