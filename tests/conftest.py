@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# conftest.py  Puts the project root on the import path
+# conftest.py  Import path and shared test records
 # ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
