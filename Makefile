@@ -42,24 +42,32 @@ spice/sar_cdac.spice: tools/gen_cdac.py
 	$(PYTHON) tools/gen_cdac.py $@
 
 # ------------------------------------------------------------------------------
-# Array layout
+# Layouts
 # ------------------------------------------------------------------------------
-# Magic exits 0 after a Tcl error, so the GDS is removed first and must exist
+# Every block drawn by a Magic script in layout/ lands in build/layout. Magic
+# exits 0 after a Tcl error, so the GDS is removed first and must exist
 # afterwards.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-layout: build/layout/sar_cdac.gds
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/sar_cdac.gds: layout/sar_cdac.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    ../../layout/sar_cdac.tcl < /dev/null > sar_cdac.log 2>&1 \
-	    || { tail -20 sar_cdac.log; exit 1; }
-	test -f $@ || { grep -v '^   Generating' build/layout/sar_cdac.log | tail -20; exit 1; }
+	    ../../layout/$*.tcl < /dev/null > $*.log 2>&1 \
+	    || { tail -20 $*.log; exit 1; }
+	test -f $@ || { grep -v '^   Generating' build/layout/$*.log | tail -20; exit 1; }
 
-layout-picture: build/layout/sar_cdac.gds
-	$(PYTHON_EXE) tools/plot_layout.py $< doc/sar_cdac_layout.png
+# The array is drawn from its wiring layers, the other blocks from their
+# devices up.
+layout-picture: layout
+	@for cell in $(LAYOUTS); do \
+	    case $$cell in sar_cdac) layers=wiring;; *) layers=devices;; esac; \
+	    $(PYTHON_EXE) tools/plot_layout.py --layers $$layers \
+	        build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Main job and tests
