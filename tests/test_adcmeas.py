@@ -47,6 +47,28 @@ def test_sndr_of_a_known_spur():
     assert figures.enob == pytest.approx((40.0 - 1.76) / 6.02, abs=0.01)
 
 
+def test_spur_at_nyquist_counts_its_own_power():
+    count, signal_bin = 4096, 401
+    n = np.arange(count)
+    tone = 100.0 * np.sin(2 * np.pi * signal_bin * n / count)
+    nyquist = 1.0 * np.cos(np.pi * n)
+    figures = analyse(tone + nyquist)
+    assert figures.sndr_db == pytest.approx(36.99, abs=0.01)
+    assert figures.sfdr_db == pytest.approx(36.99, abs=0.01)
+
+
+@pytest.mark.parametrize("third, fifth", [(1.0, 0.5), (0.5, 1.0)])
+def test_sfdr_takes_the_larger_of_two_spurs(third, fifth):
+    count, signal_bin = 4096, 401
+    n = np.arange(count)
+    tone = 100.0 * np.sin(2 * np.pi * signal_bin * n / count)
+    spurs = (third * np.sin(2 * np.pi * 3 * signal_bin * n / count + 0.4)
+             + fifth * np.sin(2 * np.pi * 5 * signal_bin * n / count + 1.1))
+    figures = analyse(tone + spurs)
+    assert figures.sfdr_db == pytest.approx(40.0, abs=0.01)
+    assert figures.sndr_db == pytest.approx(10 * np.log10(1e4 / 1.25), abs=0.01)
+
+
 def test_sndr_of_an_ideal_quantiser():
     count = 4096
     n = np.arange(count)
