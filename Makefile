@@ -2,9 +2,16 @@
 # Makefile  Build, simulate and test the SAR converter
 # ------------------------------------------------------------------------------
 
-CONFIG  := signoff/sar_adc8.toml
-CONFIGS := $(wildcard signoff/*.toml)
-PYTHON  ?= python3
+CONFIG   := signoff/sar_adc8.toml
+CONFIGS  := $(wildcard signoff/*.toml)
+PYTHON   ?= python3
+PACKAGES := numpy scipy pytest matplotlib
+
+# An externally managed Python (a distribution's own) refuses these packages,
+# so they then go into build/venv, which every later Python step, the benches'
+# included, finds first on PATH.
+VENV        := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
 RTL     := rtl/sar_clock_gate.sv rtl/sar_control.sv rtl/sar_adc8_cosim.sv
 COSIM   := build/logic/sar_adc8_cosim.so
 
@@ -13,7 +20,16 @@ COSIM   := build/logic/sar_adc8_cosim.so
 all: build
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	@mkdir -p build
+	@if $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES) 2> build/pip.log; then \
+	    :; \
+	elif grep -q externally-managed build/pip.log; then \
+	    echo "deps: $(PYTHON) is externally managed, installing into build/venv"; \
+	    $(PYTHON) -m venv --system-site-packages $(VENV) \
+	        && $(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check $(PACKAGES); \
+	else \
+	    cat build/pip.log >&2; exit 1; \
+	fi
 
 build: logic netlists layout
 
