@@ -10,4 +10,4 @@ iverilog -g2012 -o "$out/tb_logic_bench" tests/logic/tb_logic_bench.sv \
     model/sar_adc8_model.sv rtl/sar_clock_gate.sv rtl/sar_control.sv
 vvp -n "$out/tb_logic_bench" > "$out/tb_logic_bench.log"
 cat "$out/tb_logic_bench.log"
-grep -q '^failures = [0-9][0-9]*$' "$out/tb_logic_bench.log"
+grep -q '^failures = 0$' "$out/tb_logic_bench.log"

@@ -164,19 +164,23 @@ module sar_control #(
   assign bit_index   = 3'd7 - count[2:0];
   assign plate_index = bit_index - 3'd1;
 
+  // Each decision is captured by one flip-flop, its result bit, and plate
+  // pair k follows result bit k + 1 once plate_move[k] is set on the same
+  // edge. Separate captures of one comparator output that moves inside the
+  // capture window could disagree and leave the plates off the code.
+  logic [6:0] plate_move;
+
   always_ff @(negedge conversion_clk or negedge reset_sync_n) begin
     if (!reset_sync_n) begin
       sample      <= 1'b1;
       comp_enable <= 1'b0;
-      plate_up    <= '0;
-      plate_down  <= '0;
+      plate_move  <= '0;
       plates_idle <= 1'b1;
       result      <= '0;
     end else if (!running) begin
       sample      <= 1'b1;
       comp_enable <= 1'b0;
-      plate_up    <= '0;
-      plate_down  <= '0;
+      plate_move  <= '0;
       plates_idle <= 1'b1;
     end else begin
       plates_idle <= 1'b0;
@@ -186,15 +190,19 @@ module sar_control #(
       // Bit 7 is decided at cycle 8 and moves plate pair 6, and so on down.
       if (count >= 5'd8) begin
         result[bit_index] <= decision;
-        if (count == 5'd15) begin
-          plate_up   <= '0;
-          plate_down <= '0;
-        end else begin
-          plate_up[plate_index]   <= !decision;
-          plate_down[plate_index] <= decision;
-        end
+        if (count == 5'd15)
+          plate_move <= '0;
+        else
+          plate_move[plate_index] <= 1'b1;
       end
     end
   end
+
+  // The controls of a pair can pulse for the skew between plate_move and its
+  // result bit on the edge that sets both. The driver turns a rail switch on
+  // only after its vcm gate has opened, several gate delays later, so such a
+  // pulse moves no plate.
+  assign plate_up   = plate_move & ~result[7:1];
+  assign plate_down = plate_move &  result[7:1];
 
 endmodule

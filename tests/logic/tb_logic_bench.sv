@@ -61,6 +61,7 @@ module tb_logic_bench;
   real  valid_rise   = 0.0;
   real  plates_home  = 0.0;
   real  buffer_off   = 0.0;
+  logic flipped      = 1'b0;
 
   task automatic fail(input string what);
     failures++;
@@ -85,7 +86,8 @@ module tb_logic_bench;
     if (!fresh)
       fail("code published without a new sampling edge");
     fresh = 1'b0;
-    if (dout !== expected[7:0])
+    // A decision flipped at its capturing edge may cost one code.
+    if (flipped ? (dout > expected + 1 || dout + 1 < expected) : dout !== expected[7:0])
       fail($sformatf("dout %0d published for %.2f LSB, ideal %0d", dout, sampled_lsb, expected));
   end
 
@@ -108,6 +110,80 @@ module tb_logic_bench;
     buffer_off = $realtime;
     if (rst_n === 1'b1 && (dut.plate_up !== 7'd0 || dut.plate_down !== 7'd0))
       fail("vcm pulled low with plates off vcm");
+  end
+
+  // ---------------------------------------------------------------------------
+  // Conversion edges
+  // ---------------------------------------------------------------------------
+  // cycle is the conversion cycle whose rising edge came last, or -1 outside
+  // a conversion. Sample must fall 7.5 periods after cycle 0 rises, comp_clk
+  // rise only on cycles 8 to 15 with sample low, and a plate leave vcm only
+  // on the falling edges of cycles 8 to 14.
+  localparam logic [1:0] RUN = 2'd2;
+
+  int         cycle       = -1;
+  real        cycle0_rise = 0.0;
+  real        last_fall   = 0.0;
+  logic [6:0] last_up     = '0;
+  logic [6:0] last_down   = '0;
+
+  always @(posedge clk) begin
+    #0.5;
+    cycle = dut.control.phase == RUN ? int'(dut.control.count) : -1;
+    if (cycle == 0) cycle0_rise = $realtime - 0.5;
+  end
+
+  always @(negedge clk) last_fall = $realtime;
+
+  always @(negedge dut.sample)
+    if ($realtime - cycle0_rise < 7.5 * PERIOD - 0.1 || $realtime - cycle0_rise > 7.5 * PERIOD + 0.1)
+      fail($sformatf("sample fell %.2f ns after cycle 0", $realtime - cycle0_rise));
+
+  // Edges out of unknown before reset are not clock edges.
+  always @(posedge dut.comp_clk)
+    if (rst_n === 1'b1 && dut.comp_clk === 1'b1) begin
+      if (dut.sample !== 1'b0) fail("comparator clocked with the switches closed");
+      #0.5;
+      if (cycle < 8 || cycle > 15) fail($sformatf("comparator clocked in cycle %0d", cycle));
+    end
+
+  always @(dut.plate_up or dut.plate_down) begin
+    logic [6:0] left;
+    left = (dut.plate_up & ~last_up) | (dut.plate_down & ~last_down);
+    if (left != 0 && (clk !== 1'b0 || $realtime - last_fall > 0.1 || cycle < 8 || cycle > 14))
+      fail($sformatf("plate left vcm at %s in cycle %0d",
+                     clk === 1'b0 && $realtime - last_fall <= 0.1 ? "a falling edge" : "no falling edge",
+                     cycle));
+    if ((last_up & ~dut.plate_up | last_down & ~dut.plate_down) != 0
+        && rst_n === 1'b1 && (clk !== 1'b0 || $realtime - last_fall > 0.1))
+      fail("plate returned to vcm off a falling edge");
+    last_up   = dut.plate_up;
+    last_down = dut.plate_down;
+  end
+
+  // The plates of a conversion, read in cycle 15, must spell the bits above
+  // the LSB of the code that it publishes.
+  logic [6:0] plates_up_15, plates_down_15;
+  logic       plates_read    = 1'b0;
+  int         plates_checked = 0;
+
+  always @(posedge clk) begin
+    #0.6;
+    if (cycle == 15) begin
+      plates_up_15   = dut.plate_up;
+      plates_down_15 = dut.plate_down;
+      plates_read    = 1'b1;
+    end
+  end
+
+  always @(posedge valid) begin
+    #1;
+    if (!plates_read)
+      fail("code published without plates read in cycle 15");
+    else if (plates_down_15 !== dout[7:1] || plates_up_15 !== ~dout[7:1])
+      fail($sformatf("plates up %b down %b for code %0d", plates_up_15, plates_down_15, dout));
+    plates_read = 1'b0;
+    plates_checked++;
   end
 
   // ---------------------------------------------------------------------------
@@ -202,6 +278,25 @@ module tb_logic_bench;
     apply(-133.0);
     cycle_zero();
 
+    // Each decision flipped at its capturing edge, from an input 0.3 LSB
+    // above the transition that the decision resolves
+    for (int place = 7; place >= 0; place--) begin
+      int transition;
+      transition = place == 7 ? 128 : 128 + (1 << place);
+      cycle_zero();
+      apply(transition - 128 + 0.3);
+      flipped = 1'b1;
+      repeat (15 - place) @(posedge clk);
+      @(negedge clk);
+      force dut.comp_p = 1'b0;
+      force dut.comp_n = 1'b1;
+      #5;
+      release dut.comp_p;
+      release dut.comp_n;
+      cycle_zero();
+      #1 flipped = 1'b0;
+    end
+
     // Constant input, a code after every conversion
     apply(37.3);
     cycle_zero();
@@ -275,8 +370,10 @@ module tb_logic_bench;
       fail("a code published after reset before a new conversion");
     cycles(2);
 
-    if (publications < 27 * 3 + 25 + 32 * 3)
+    if (publications < 27 * 3 + 8 + 25 + 32 * 3)
       fail($sformatf("only %0d codes checked", publications));
+    if (plates_checked != publications)
+      fail($sformatf("plates checked for %0d of %0d codes", plates_checked, publications));
     $display("codes_checked = %0d", publications);
     $display("failures = %0d", failures);
     $finish;

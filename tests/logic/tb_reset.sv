@@ -22,10 +22,21 @@ module tb_reset;
   int unknown = 0;
   int checks = 0;
 
+  string names[7] = '{"sample", "comp_clk", "plate_up", "plate_down", "vcm_pd or wake", "dout", "valid"};
+  logic [7:0] groups[7];
+  assign groups = '{{7'd0, sample}, {7'd0, comp_clk}, {1'b0, plate_up}, {1'b0, plate_down},
+                    {6'd0, vcm_pd, wake}, dout, {7'd0, valid}};
+
   task automatic check_outputs();
     logic [26:0] outputs;
     outputs = {sample, comp_clk, plate_up, plate_down, vcm_pd, wake, dout, valid};
     checks++;
+    if (unknown == 0)
+      foreach (names[k])
+        if ($isunknown(groups[k])) begin
+          $display("unknown output %s at %t", names[k], $time);
+          break;
+        end
     for (int i = 0; i < 27; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
         unknown++;
@@ -38,6 +49,8 @@ module tb_reset;
   end
 
   initial begin
+    $timeformat(-9, 1, " ns", 10);
+
     // Reset asserted at time 0, an X-to-0 edge, as at power-up
     rst_n = 1'b0;
 
