@@ -8,13 +8,13 @@ the corner, and every deck and extraction is written under $SIGNOFF_DIR.
 """
 
 import argparse
-import math
 import os
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from .spice_run import FigureError, read_printed, run_ngspice, spice_value
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -29,44 +29,10 @@ BOTTOMS = tuple(f"b{side}{plate}" for side in SIDES for plate in WEIGHTS)
 PORTS = ("top_p", "top_n") + BOTTOMS + ("vcm", "vssa")
 FIXED = ("vssa", "vcm", "ground")
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PRINTED = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
-SUFFIX = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-class FigureError(RuntimeError):
-    """A run or a parse that gives no figure."""
-
 
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
-def read_printed(log, names):
-    """Values printed as "name = number", each name exactly once."""
-    found = {}
-    for line in log.splitlines():
-        match = PRINTED.match(line)
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise FigureError(f"{match.group(1)} printed twice")
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise FigureError("not printed: " + " ".join(missing))
-    for name, value in found.items():
-        if not math.isfinite(value):
-            raise FigureError(f"{name} is not finite")
-    return found
-
-
-def spice_value(text):
-    """A SPICE number with an optional scale suffix, in base units."""
-    match = re.fullmatch(rf"({NUMBER})([afpnum]?)", text.strip(), re.IGNORECASE)
-    if not match:
-        raise FigureError(f"not a value: {text}")
-    return float(match.group(1)) * SUFFIX[match.group(2).lower()]
-
-
 def unit_parasitic_ff(text):
     """Capacitance between the two plates of the one MIM device in ext2spice output."""
     devices = []
@@ -159,28 +125,6 @@ def window_margin(cp_ff, unit_eff_ff, unit_ff):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-FAILED = re.compile(r"^\s*(error|fatal)|not available|no such vector|singular matrix"
-                    r"|timestep too small|stepping failed|doanalyses", re.IGNORECASE)
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n"
-
-
-def run_ngspice(deck, folder, name, init=SPICEINIT):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(init)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise FigureError(f"ngspice exited with {result.returncode} on {path}")
-    for line in log.splitlines():
-        if FAILED.search(line):
-            raise FigureError(f"{path}: {line.strip()}")
-    return log
-
-
 def extract_unit(folder):
     """c0 in fF, from one generator unit extracted alone by Magic."""
     pdk = os.environ.get("PDK_ROOT")
@@ -212,12 +156,15 @@ def extract_unit(folder):
     return unit_parasitic_ff(netlist.read_text())
 
 
-def loads_deck(header):
-    """Kit unit, comparator input in reset and open switch, each at 0.6 V."""
+def loads_deck(header, netlist):
+    """Kit unit, comparator input in reset and open switch, each at 0.6 V.
+
+    The comparator and switch come from the bench's netlist, extracted where
+    they are drawn, so the bench must list both among its cells.
+    """
     return f"""top-plate loads at one corner
 .include {header}
-.include {ROOT / 'spice' / 'sar_comparator.spice'}
-.include {ROOT / 'spice' / 'sar_sample_switch.spice'}
+.include {netlist}
 
 vsupply vdda 0 {{vdd}}
 
@@ -316,7 +263,7 @@ def measure():
             raise FigureError(f"{path}: no such file")
 
     c0 = extract_unit(folder / "unit")
-    loads = read_printed(run_ngspice(loads_deck(header), folder, "loads"),
+    loads = read_printed(run_ngspice(loads_deck(header, netlist), folder, "loads"),
                          ("unit_ff", "cin_reset_ff", "switch_open_ff"))
     rows = array_rows(run_ngspice(array_deck(header, netlist), folder, "array"))
 
@@ -341,12 +288,16 @@ def measure():
     figures["weight_error_sum_p_ff"] = sums["p"]
     figures["weight_error_sum_n_ff"] = sums["n"]
     figures["weight_error_sum_ff"] = worst_sum
+    for plate in WEIGHTS:
+        figures[f"weight_error_plate{plate}_ff"] = max(abs(errors[side, plate]) for side in SIDES)
     figures["weight_budget_use"] = budget_use(errors)
     figures["cin_reset_ff"] = loads["cin_reset_ff"]
     figures["switch_open_ff"] = loads["switch_open_ff"]
     figures["cp_p_ff"] = cp["p"]
     figures["cp_n_ff"] = cp["n"]
     figures["cp_margin_ff"] = min(window_margin(cp[side], mean[side], unit) for side in SIDES)
+    figures["cp_margin_less_c0_ff"] = min(window_margin(cp[side], mean[side] - c0, unit)
+                                          for side in SIDES)
     figures["substrate_p_ff"] = rows["p"]["ground"]
     figures["substrate_n_ff"] = rows["n"]["ground"]
     figures["coupling_ff"] = rows["p"]["top_n"]

@@ -140,7 +140,7 @@ def top_plate_differences(waves, supply, count):
                      for time in clock[:count]])
 
 
-def residual_errors(conversions, waves, supply):
+def residual_error(input_v, code, residual_v):
     """Error of the residual before each LSB decision against an ideal array, in LSB.
 
     After bits 7 to 1 are decided, plate pair k has moved the differential
@@ -148,19 +148,28 @@ def residual_errors(conversions, waves, supply):
     array leaves the input less those steps. Gain, weight and sampling errors
     show here below one LSB, where the code shows nothing.
     """
-    count = conversions.code.size
-    residual = top_plate_differences(waves, supply, COMPARISONS * count)[COMPARISONS - 1::COMPARISONS]
-    ideal = conversions.input_v / LSB_V
+    code = np.asarray(code, dtype=int)
+    ideal = np.asarray(input_v, dtype=float) / LSB_V
     for plate in range(BITS - 1):
-        bit = (conversions.code >> (plate + 1)) & 1
+        bit = (code >> (plate + 1)) & 1
         ideal = ideal - (2 * bit - 1) * 2 ** plate
-    return residual / LSB_V - ideal
+    return np.asarray(residual_v, dtype=float) / LSB_V - ideal
+
+
+def residuals(conversions, waves, supply):
+    """Differential top-plate voltage as each conversion's LSB comparison starts."""
+    count = conversions.code.size
+    return top_plate_differences(waves, supply, COMPARISONS * count)[COMPARISONS - 1::COMPARISONS]
+
+
+def residual_errors(conversions, waves, supply):
+    return residual_error(conversions.input_v, conversions.code, residuals(conversions, waves, supply))
 
 
 def levels_figures(conversions, waves, supply):
     errors = np.abs(conversions.code - conversions.ideal)
-    residuals = np.abs(residual_errors(conversions, waves, supply))
-    return {"max_error_lsb": int(errors.max()), "residual_error_lsb": float(residuals.max())}
+    worst = np.abs(residual_errors(conversions, waves, supply)).max()
+    return {"max_error_lsb": int(errors.max()), "residual_error_lsb": float(worst)}
 
 
 def overrange_figures(conversions, waves, supply):

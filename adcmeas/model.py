@@ -18,7 +18,7 @@ from .records import RecordError, check_codes, read_table
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = (ROOT / "model" / "tb_sar_adc8_model.sv", ROOT / "model" / "sar_adc8_model.sv")
 COSIM_WRAPPER = "sar_adc8_cosim.sv"
-CODE_COLUMNS = ("sample_s", "input_v", "code")
+CODE_COLUMNS = ("sample_s", "input_v", "code", "residual_v")
 PLATES = tuple(range(6, -1, -1))
 MAX_PWL_POINTS = 4096
 
@@ -205,6 +205,7 @@ class Record:
     sample_s: np.ndarray
     input_v: np.ndarray
     code: np.ndarray
+    residual_v: np.ndarray
 
 
 def run_model(folder, parameters, stimulus, conversions):
@@ -243,4 +244,5 @@ def run_model(folder, parameters, stimulus, conversions):
         codes = check_codes(table["code"])
     except RecordError as error:
         raise ModelError(str(error)) from None
-    return Record(sample_s=table["sample_s"], input_v=table["input_v"], code=codes)
+    return Record(sample_s=table["sample_s"], input_v=table["input_v"], code=codes,
+                  residual_v=table["residual_v"])

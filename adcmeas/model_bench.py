@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from . import FULL_SCALE_V
-from .conversions import DOUT, INPUTS, SAMPLE, VALID, measure, read_conversions, read_waves
+from .conversions import (COMPARATOR_CLOCK, DOUT, INPUTS, SAMPLE, TOP_PLATES, VALID, measure,
+                          read_conversions, read_waves, residual_error, residual_errors)
 from .linearity import code_density
 from .model import ModelError, Pwl, Sine, ramp, run_model, write_parameters
 from .model_blocks import block_parameters, environment_path, plain_deck, run_spice
@@ -147,9 +148,18 @@ def bench_levels(folder):
                        transistors.code.size)
     compare_instants(record.sample_s, transistors.sample_s)
     print_codes("model", record.sample_s, record.input_v, record.code, transistors.code)
+
+    # residuals before the LSB decision, each against an ideal array
+    plates = read_waves(folder / "levels" / "levels_waves.txt", (COMPARATOR_CLOCK,) + TOP_PLATES)
+    transistor_error = residual_errors(transistors, plates, supply())
+    model_error = residual_error(record.input_v, record.code, record.residual_v)
+    for index, (model, transistor) in enumerate(zip(model_error, transistor_error)):
+        print(f"residual error of level {index:2d}: model {model:+.3f} LSB, transistors {transistor:+.3f} LSB")
+
     model_figures = {
         "model_difference_lsb": int(np.max(np.abs(record.code - transistors.code))),
         "model_max_error_lsb": int(np.max(np.abs(record.code - transistors.ideal))),
+        "model_residual_difference_lsb": float(np.max(np.abs(model_error - transistor_error))),
     }
     model_figures.update({f"model_{name}": value for name, value in blocks.figures.items()})
     print_figures(model_figures)

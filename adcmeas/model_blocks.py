@@ -16,9 +16,8 @@ from pathlib import Path
 import numpy as np
 
 from . import LSB_V
-from .array_figures import (FIXED, SIDES, TOP_WIRE_FF, WEIGHTS, FigureError,
-                            array_deck, array_rows, loads_deck, read_printed,
-                            run_ngspice)
+from .array_figures import FIXED, SIDES, TOP_WIRE_FF, WEIGHTS, array_deck, array_rows, loads_deck
+from .spice_run import FigureError, read_printed, run_ngspice
 from .conversions import crossings
 from .conversions import read_waves as read_wave_table
 from .model import PLATES, ModelError, check_parameters
@@ -145,7 +144,7 @@ def capacitances(header, netlist, folder):
     and the comparator, switch and wire outside the array) is C_p.
     """
     try:
-        loads = read_printed(run_spice(loads_deck(header), folder, "loads"),
+        loads = read_printed(run_spice(loads_deck(header, netlist), folder, "loads"),
                              ("cin_reset_ff", "switch_open_ff"))
         rows = array_rows(run_spice(array_deck(header, netlist), folder, "array"))
     except FigureError as error:

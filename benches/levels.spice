@@ -8,8 +8,10 @@ sar_adc8 levels bench
 
 * Level k is applied 5 ns after cycle 0 of conversion k, while the switches
 * track. Consecutive levels lie about 110 codes apart, so a sampling memory or
-* a slow array shows as a code error rather than being absorbed.
-.func differential(code) {(code - 127.5) * 2.4 / 256}
+* a slow array shows as a code error rather than being absorbed. Each level
+* sits a quarter LSB from the transition into its code, alternately above
+* and below it, so an error of that size moves a code.
+.func differential(code, side) {(code - 128 + 0.25 * side) * 2.4 / 256}
 .param t_first = {31.75n + 35 * 62.5n + 5n}
 .param c0 = 10   c1 = 140  c2 = 245  c3 = 115  c4 = 224  c5 = 94
 .param c6 = 203  c7 = 73   c8 = 182  c9 = 52   c10 = 161 c11 = 31
@@ -21,30 +23,30 @@ sar_adc8 levels bench
 
 .param step = 1u
 .param edge = 1n
-vinput_p inp_source 0 pwl(0 {0.6 + differential(c0) / 2}
-+ {t_first + 1 * step} {0.6 + differential(c0) / 2}  {t_first + 1 * step + edge} {0.6 + differential(c1) / 2}
-+ {t_first + 2 * step} {0.6 + differential(c1) / 2}  {t_first + 2 * step + edge} {0.6 + differential(c2) / 2}
-+ {t_first + 3 * step} {0.6 + differential(c2) / 2}  {t_first + 3 * step + edge} {0.6 + differential(c3) / 2}
-+ {t_first + 4 * step} {0.6 + differential(c3) / 2}  {t_first + 4 * step + edge} {0.6 + differential(c4) / 2}
-+ {t_first + 5 * step} {0.6 + differential(c4) / 2}  {t_first + 5 * step + edge} {0.6 + differential(c5) / 2}
-+ {t_first + 6 * step} {0.6 + differential(c5) / 2}  {t_first + 6 * step + edge} {0.6 + differential(c6) / 2}
-+ {t_first + 7 * step} {0.6 + differential(c6) / 2}  {t_first + 7 * step + edge} {0.6 + differential(c7) / 2}
-+ {t_first + 8 * step} {0.6 + differential(c7) / 2}  {t_first + 8 * step + edge} {0.6 + differential(c8) / 2}
-+ {t_first + 9 * step} {0.6 + differential(c8) / 2}  {t_first + 9 * step + edge} {0.6 + differential(c9) / 2}
-+ {t_first + 10 * step} {0.6 + differential(c9) / 2}  {t_first + 10 * step + edge} {0.6 + differential(c10) / 2}
-+ {t_first + 11 * step} {0.6 + differential(c10) / 2} {t_first + 11 * step + edge} {0.6 + differential(c11) / 2})
-vinput_n inn_source 0 pwl(0 {0.6 - differential(c0) / 2}
-+ {t_first + 1 * step} {0.6 - differential(c0) / 2}  {t_first + 1 * step + edge} {0.6 - differential(c1) / 2}
-+ {t_first + 2 * step} {0.6 - differential(c1) / 2}  {t_first + 2 * step + edge} {0.6 - differential(c2) / 2}
-+ {t_first + 3 * step} {0.6 - differential(c2) / 2}  {t_first + 3 * step + edge} {0.6 - differential(c3) / 2}
-+ {t_first + 4 * step} {0.6 - differential(c3) / 2}  {t_first + 4 * step + edge} {0.6 - differential(c4) / 2}
-+ {t_first + 5 * step} {0.6 - differential(c4) / 2}  {t_first + 5 * step + edge} {0.6 - differential(c5) / 2}
-+ {t_first + 6 * step} {0.6 - differential(c5) / 2}  {t_first + 6 * step + edge} {0.6 - differential(c6) / 2}
-+ {t_first + 7 * step} {0.6 - differential(c6) / 2}  {t_first + 7 * step + edge} {0.6 - differential(c7) / 2}
-+ {t_first + 8 * step} {0.6 - differential(c7) / 2}  {t_first + 8 * step + edge} {0.6 - differential(c8) / 2}
-+ {t_first + 9 * step} {0.6 - differential(c8) / 2}  {t_first + 9 * step + edge} {0.6 - differential(c9) / 2}
-+ {t_first + 10 * step} {0.6 - differential(c9) / 2}  {t_first + 10 * step + edge} {0.6 - differential(c10) / 2}
-+ {t_first + 11 * step} {0.6 - differential(c10) / 2} {t_first + 11 * step + edge} {0.6 - differential(c11) / 2})
+vinput_p inp_source 0 pwl(0 {0.6 + differential(c0, 1) / 2}
++ {t_first + 1 * step} {0.6 + differential(c0, 1) / 2}  {t_first + 1 * step + edge} {0.6 + differential(c1, -1) / 2}
++ {t_first + 2 * step} {0.6 + differential(c1, -1) / 2}  {t_first + 2 * step + edge} {0.6 + differential(c2, 1) / 2}
++ {t_first + 3 * step} {0.6 + differential(c2, 1) / 2}  {t_first + 3 * step + edge} {0.6 + differential(c3, -1) / 2}
++ {t_first + 4 * step} {0.6 + differential(c3, -1) / 2}  {t_first + 4 * step + edge} {0.6 + differential(c4, 1) / 2}
++ {t_first + 5 * step} {0.6 + differential(c4, 1) / 2}  {t_first + 5 * step + edge} {0.6 + differential(c5, -1) / 2}
++ {t_first + 6 * step} {0.6 + differential(c5, -1) / 2}  {t_first + 6 * step + edge} {0.6 + differential(c6, 1) / 2}
++ {t_first + 7 * step} {0.6 + differential(c6, 1) / 2}  {t_first + 7 * step + edge} {0.6 + differential(c7, -1) / 2}
++ {t_first + 8 * step} {0.6 + differential(c7, -1) / 2}  {t_first + 8 * step + edge} {0.6 + differential(c8, 1) / 2}
++ {t_first + 9 * step} {0.6 + differential(c8, 1) / 2}  {t_first + 9 * step + edge} {0.6 + differential(c9, -1) / 2}
++ {t_first + 10 * step} {0.6 + differential(c9, -1) / 2}  {t_first + 10 * step + edge} {0.6 + differential(c10, 1) / 2}
++ {t_first + 11 * step} {0.6 + differential(c10, 1) / 2} {t_first + 11 * step + edge} {0.6 + differential(c11, -1) / 2})
+vinput_n inn_source 0 pwl(0 {0.6 - differential(c0, 1) / 2}
++ {t_first + 1 * step} {0.6 - differential(c0, 1) / 2}  {t_first + 1 * step + edge} {0.6 - differential(c1, -1) / 2}
++ {t_first + 2 * step} {0.6 - differential(c1, -1) / 2}  {t_first + 2 * step + edge} {0.6 - differential(c2, 1) / 2}
++ {t_first + 3 * step} {0.6 - differential(c2, 1) / 2}  {t_first + 3 * step + edge} {0.6 - differential(c3, -1) / 2}
++ {t_first + 4 * step} {0.6 - differential(c3, -1) / 2}  {t_first + 4 * step + edge} {0.6 - differential(c4, 1) / 2}
++ {t_first + 5 * step} {0.6 - differential(c4, 1) / 2}  {t_first + 5 * step + edge} {0.6 - differential(c5, -1) / 2}
++ {t_first + 6 * step} {0.6 - differential(c5, -1) / 2}  {t_first + 6 * step + edge} {0.6 - differential(c6, 1) / 2}
++ {t_first + 7 * step} {0.6 - differential(c6, 1) / 2}  {t_first + 7 * step + edge} {0.6 - differential(c7, -1) / 2}
++ {t_first + 8 * step} {0.6 - differential(c7, -1) / 2}  {t_first + 8 * step + edge} {0.6 - differential(c8, 1) / 2}
++ {t_first + 9 * step} {0.6 - differential(c8, 1) / 2}  {t_first + 9 * step + edge} {0.6 - differential(c9, -1) / 2}
++ {t_first + 10 * step} {0.6 - differential(c9, -1) / 2}  {t_first + 10 * step + edge} {0.6 - differential(c10, 1) / 2}
++ {t_first + 11 * step} {0.6 - differential(c10, 1) / 2} {t_first + 11 * step + edge} {0.6 - differential(c11, -1) / 2})
 vclock   clock_source 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
 vreset   rst_source   0 pwl(0 0 100n 0 101n {vdd})
 vpowerdown pd_source  0 0

@@ -24,13 +24,14 @@ export SDC_FILE           = $(FLOW_SDC)
 # ------------------------------------------------------------------------------
 # Liberty corners
 # ------------------------------------------------------------------------------
-# The nearest views to the supply and temperature ranges that the kit ships:
-# 1.60 V at 100 C for slow, 1.95 V at -40 C for fast.
+# The kit's views that bound 1.62 to 1.98 V and 0 to 105 C. At 1.60 V the
+# cold ss view is the slower one (inv_1 rises in 75.5 ps against 61.0 ps at
+# 100 C), and at 1.95 V the hot ff view is the faster one.
 LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export CORNERS            = slow fast
-export SLOW_LIB_FILES     = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES     = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SLOW_LIB_FILES     = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES     = $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # ------------------------------------------------------------------------------
 # Floorplan, timing repair and reports

@@ -10,8 +10,9 @@ sampling through the analog core, tracking and hold steps
 * whole range, rising on top_p and falling on top_n. Over the next period
 * the switches open for 20 ns every 60 ns, as the logic's output bridge
 * drives sample (200 ps edges), so every level is held on a rising and on a
-* falling slope.
-.param amplitude  = {0.6 * 10 ** (-0.5 / 20)}
+* falling slope. The sine spans 1.05 of full scale, so that the model's ramp
+* (1.025 of full scale) stays inside the fitted range.
+.param amplitude  = {0.6 * 1.05}
 .param fin        = 875k
 .param first_hold = 650n
 .param spacing    = 60n

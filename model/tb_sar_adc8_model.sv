@@ -117,27 +117,37 @@ module tb_sar_adc8_model;
   // Code record
   // ---------------------------------------------------------------------------
   // Conversion k is sampled at the k-th falling edge of sample and published
-  // at the k-th valid.
+  // at the k-th valid. Its residual is the differential top-plate voltage as
+  // the eighth comparison, the LSB decision, starts.
   real    sampled_time [$];
   real    sampled_input [$];
+  real    residual [$];
+  integer comparisons = 0;
   integer record;
   integer written = 0;
 
   always @(negedge dut.sample) begin
     sampled_time.push_back($realtime * 1e-9);
     sampled_input.push_back(differential($realtime * 1e-9));
+    comparisons = 0;
+  end
+
+  always @(posedge dut.comp_clk) begin
+    comparisons++;
+    if (comparisons == 8) residual.push_back(dut.top_p - dut.top_n);
   end
 
   initial begin
     record = $fopen("model_codes.txt", "w");
-    $fwrite(record, "sample_s input_v code\n");
+    $fwrite(record, "sample_s input_v code residual_v\n");
   end
 
   always @(posedge valid) begin
     #1;
     if (sampled_time.size() == 0) $fatal(1, "code published with no sampling edge");
-    $fwrite(record, "%.12e %.9e %0d\n", sampled_time.pop_front(), sampled_input.pop_front(),
-            dout);
+    if (residual.size() == 0) $fatal(1, "code published with no LSB comparison");
+    $fwrite(record, "%.12e %.9e %0d %.9e\n", sampled_time.pop_front(), sampled_input.pop_front(),
+            dout, residual.pop_front());
     written++;
     if (written == conversions) begin
       $fclose(record);

@@ -155,54 +155,59 @@ module sar_control #(
   logic running;
   assign running = phase == RUN && !pd_sync;
 
-  // An unresolved comparator (both outputs low) is read as a 0 decision.
-  logic decision;
-  assign decision = comp_p && !comp_n;
+  // comp_p alone is a 1 decision and comp_n alone a 0; an unresolved
+  // comparator (both outputs low) leaves the plate pair at vcm and reads as a
+  // 0 for the LSB.
+  logic decided_one, decided_zero;
+  assign decided_one  = comp_p && !comp_n;
+  assign decided_zero = comp_n && !comp_p;
 
-  logic [2:0] bit_index;
   logic [2:0] plate_index;
-  assign bit_index   = 3'd7 - count[2:0];
-  assign plate_index = bit_index - 3'd1;
+  assign plate_index = 3'd6 - count[2:0];
 
-  // Each decision is captured by one flip-flop, its result bit, and plate
-  // pair k follows result bit k + 1 once plate_move[k] is set on the same
-  // edge. Separate captures of one comparator output that moves inside the
-  // capture window could disagree and leave the plates off the code.
-  logic [6:0] plate_move;
+  // The plate pair is the capture of its decision, and the code is counted
+  // from the pairs as they stand before the LSB, so the code always agrees
+  // with the charge on the array. A pair left at vcm, where its two
+  // flip-flops disagree on an output that moved inside the capture window,
+  // adds nothing: code = 127 + LSB + sum over k of (down - up) 2^k.
+  logic [7:0] settled_code;
+
+  always_comb begin
+    settled_code = 8'd127;
+    for (int k = 0; k < 7; k++)
+      settled_code = settled_code + ({7'd0, plate_down[k]} << k) - ({7'd0, plate_up[k]} << k);
+  end
 
   always_ff @(negedge conversion_clk or negedge reset_sync_n) begin
     if (!reset_sync_n) begin
       sample      <= 1'b1;
       comp_enable <= 1'b0;
-      plate_move  <= '0;
+      plate_up    <= '0;
+      plate_down  <= '0;
       plates_idle <= 1'b1;
       result      <= '0;
     end else if (!running) begin
       sample      <= 1'b1;
       comp_enable <= 1'b0;
-      plate_move  <= '0;
+      plate_up    <= '0;
+      plate_down  <= '0;
       plates_idle <= 1'b1;
     end else begin
       plates_idle <= 1'b0;
       sample      <= count < 5'd7 || count == 5'd15;
       comp_enable <= count >= 5'd7 && count <= 5'd14;
 
-      // Bit 7 is decided at cycle 8 and moves plate pair 6, and so on down.
-      if (count >= 5'd8) begin
-        result[bit_index] <= decision;
-        if (count == 5'd15)
-          plate_move <= '0;
-        else
-          plate_move[plate_index] <= 1'b1;
+      // Bit 7 is decided at cycle 8 and moves plate pair 6, and so on down;
+      // the LSB at cycle 15 returns every pair.
+      if (count == 5'd15) begin
+        result     <= settled_code + {7'd0, decided_one};
+        plate_up   <= '0;
+        plate_down <= '0;
+      end else if (count >= 5'd8) begin
+        plate_up[plate_index]   <= decided_zero;
+        plate_down[plate_index] <= decided_one;
       end
     end
   end
-
-  // The controls of a pair can pulse for the skew between plate_move and its
-  // result bit on the edge that sets both. The driver turns a rail switch on
-  // only after its vcm gate has opened, several gate delays later, so such a
-  // pulse moves no plate.
-  assign plate_up   = plate_move & ~result[7:1];
-  assign plate_down = plate_move &  result[7:1];
 
 endmodule

@@ -7,6 +7,7 @@ import pytest
 
 from adcmeas import LSB_V
 from adcmeas.conversions import (COMPARATOR_CLOCK, DOUT, INPUTS, SAMPLE, TOP_PLATES, VALID,
+                                 residual_error,
                                  ideal_code, main, measure, read_conversions, read_waves)
 from adcmeas.records import RecordError
 from conftest import write_wave_table
@@ -126,6 +127,13 @@ def test_levels_residual_error_in_either_order(tmp_path):
         figures, _ = measure("levels", tmp_path, SUPPLY)
         assert figures["residual_error_lsb"] == pytest.approx(0.3, abs=1e-3)
         assert figures["max_error_lsb"] == 0
+
+
+@pytest.mark.parametrize("shift", [0.1, -0.1])
+def test_residual_error_known_answer(shift):
+    # code 128 leaves plate pair 6 up and pairs 5 to 0 down: 0.3 - 64 + 63 LSB
+    error = residual_error([0.3 * LSB_V], [128], [(-0.7 + shift) * LSB_V])
+    assert error[0] == pytest.approx(shift, abs=1e-9)
 
 
 def test_levels_residual_follows_the_decided_bits(tmp_path):

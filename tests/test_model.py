@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from adcmeas import LSB_V
-from adcmeas.conversions import ideal_code
+from adcmeas.conversions import ideal_code, residual_error
 from adcmeas.model import (ModelError, Pwl, Sine, check_parameters, ideal_parameters, ramp,
                            read_parameters, rtl_sources, run_model, write_parameters)
 from adcmeas.model_bench import compare_instants, gather_tables, mismatch_sample, stimulus_from_waves
@@ -264,6 +264,31 @@ def test_short_msb_plate_gives_a_wrong_transfer(tmp_path):
     parameters["CAP_N6"] *= 60 / 64
     record = run_model(tmp_path, parameters, ramp(600, 2.5e-6), 600)
     assert np.max(np.abs(record.code - ideal_code(record.input_v))) >= 2
+
+
+def levels_stimulus(levels):
+    # level k from 0.5 us before its sampling edge at 2.688 + k us to 0.5 us after
+    times = np.repeat(2.2e-6 + 1e-6 * np.arange(len(levels)), 2) + np.tile([1e-9, 1e-6], len(levels))
+    return Pwl(tuple(times), tuple(np.repeat(levels, 2)))
+
+
+def test_residual_of_the_ideal_model_is_its_input(tmp_path):
+    levels = (np.array([10, 140, 245, 115]) - 128 + 0.25) * LSB_V
+    record = run_model(tmp_path, ideal_parameters(), levels_stimulus(levels), 4)
+    errors = residual_error(record.input_v, record.code, record.residual_v)
+    assert np.max(np.abs(errors)) < 0.02
+
+
+def test_short_msb_plates_show_in_the_residual(tmp_path):
+    parameters = ideal_parameters()
+    parameters["CAP_P6"] *= 0.98
+    parameters["CAP_N6"] *= 0.98
+    levels = (np.array([10, 245]) - 128 + 0.25) * LSB_V
+    record = run_model(tmp_path, parameters, levels_stimulus(levels), 2)
+    errors = residual_error(record.input_v, record.code, record.residual_v)
+    # both MSB plates 2 percent short, seen with opposite signs at the two ends
+    assert errors[0] == pytest.approx(-0.111, abs=0.01)
+    assert errors[1] == pytest.approx(0.111, abs=0.01)
 
 
 @pytest.mark.parametrize("offset_lsb", [3, -3])

@@ -161,8 +161,8 @@ module tb_logic_bench;
     last_down = dut.plate_down;
   end
 
-  // The plates of a conversion, read in cycle 15, must spell the bits above
-  // the LSB of the code that it publishes.
+  // The plates of a conversion, read in cycle 15, must account for the code
+  // that it publishes: code = 127 + LSB + sum over k of (down - up) 2^k.
   logic [6:0] plates_up_15, plates_down_15;
   logic       plates_read    = 1'b0;
   int         plates_checked = 0;
@@ -180,8 +180,14 @@ module tb_logic_bench;
     #1;
     if (!plates_read)
       fail("code published without plates read in cycle 15");
-    else if (plates_down_15 !== dout[7:1] || plates_up_15 !== ~dout[7:1])
-      fail($sformatf("plates up %b down %b for code %0d", plates_up_15, plates_down_15, dout));
+    else begin
+      int counted;
+      counted = 127;
+      for (int k = 0; k < 7; k++)
+        counted += (int'(plates_down_15[k]) - int'(plates_up_15[k])) << k;
+      if (int'(dout) - counted < 0 || int'(dout) - counted > 1)
+        fail($sformatf("plates up %b down %b for code %0d", plates_up_15, plates_down_15, dout));
+    end
     plates_read = 1'b0;
     plates_checked++;
   end
@@ -278,24 +284,26 @@ module tb_logic_bench;
     apply(-133.0);
     cycle_zero();
 
-    // Each decision flipped at its capturing edge, from an input 0.3 LSB
-    // above the transition that the decision resolves
-    for (int place = 7; place >= 0; place--) begin
-      int transition;
-      transition = place == 7 ? 128 : 128 + (1 << place);
-      cycle_zero();
-      apply(transition - 128 + 0.3);
-      flipped = 1'b1;
-      repeat (15 - place) @(posedge clk);
-      @(negedge clk);
-      force dut.comp_p = 1'b0;
-      force dut.comp_n = 1'b1;
-      #5;
-      release dut.comp_p;
-      release dut.comp_n;
-      cycle_zero();
-      #1 flipped = 1'b0;
-    end
+    // Each decision flipped, and left unresolved, at its capturing edge, from
+    // an input 0.3 LSB above the transition that the decision resolves
+    for (int place = 7; place >= 0; place--)
+      for (int unresolved = 0; unresolved < 2; unresolved++) begin
+        int transition;
+        transition = place == 7 ? 128 : 128 + (1 << place);
+        cycle_zero();
+        apply(transition - 128 + 0.3);
+        flipped = 1'b1;
+        repeat (15 - place) @(posedge clk);
+        @(negedge clk);
+        force dut.comp_p = 1'b0;
+        if (unresolved) force dut.comp_n = 1'b0;
+        else            force dut.comp_n = 1'b1;
+        #5;
+        release dut.comp_p;
+        release dut.comp_n;
+        cycle_zero();
+        #1 flipped = 1'b0;
+      end
 
     // Constant input, a code after every conversion
     apply(37.3);
@@ -370,7 +378,7 @@ module tb_logic_bench;
       fail("a code published after reset before a new conversion");
     cycles(2);
 
-    if (publications < 27 * 3 + 8 + 25 + 32 * 3)
+    if (publications < 27 * 3 + 16 + 25 + 32 * 3)
       fail($sformatf("only %0d codes checked", publications));
     if (plates_checked != publications)
       fail($sformatf("plates checked for %0d of %0d codes", plates_checked, publications));
