@@ -75,7 +75,7 @@ xcn1      top  bn1   sky130_fd_pr__cap_mim_m3_1  w=6  l=6
 
 .control
 set num_threads=1
-save v(vcm) v(xdut.tap) i(vdda) i(vvref)
+save v(vcm) v(xdut.tap) v(vref) i(vdda) i(vvref)
 tran 5n 9u
 
 * ------------------------------------------------------------------------------
@@ -85,13 +85,16 @@ meas tran vcm_2us     find v(vcm) at=3u
 meas tran vcm_settled avg  v(vcm) from=8u to=9u
 meas tran vdda_avg    avg  i(vdda) from=8u to=9u
 meas tran vref_avg    avg  i(vvref) from=8u to=9u
+meas tran vref_pin    avg  v(vref) from=8u to=9u
 
 let error_mv   = 1e3 * abs(vcm_2us - vcm_settled)
+let offset_mv  = 1e3 * (vcm_settled - vref_pin / 2)
 let current_ua = -1e6 * (vdda_avg + vref_avg)
 
 echo "vcm_at_2us_v = $&vcm_2us"
 echo "vcm_settled_v = $&vcm_settled"
 echo "vcm_error_at_2us_mv = $&error_mv"
+echo "vcm_offset_mv = $&offset_mv"
 echo "active_current_ua = $&current_ua"
 .endc
 
