@@ -207,9 +207,10 @@ set top_y 56.0          ;# top edge, where the upper ports end
 set divider_x   7.4     ;# centre of the resistor cell
 set divider_y   28.0
 set strip_pitch 0.83    ;# generator pitch of res_high_po_0p35 strips
-set strip_end   24.945  ;# strip contact metal, from the cell centre
-set strip_top   27.05
+set strip_top   27.05   ;# outer end of a strip's contact, from the centre
 set ring_x      14.365  ;# right side of the guard ring
+set link_low    0.75    ;# metal1 links beyond the strip ends
+set link_high   55.5
 
 set centre_x 44.0       ;# axis of the OTA, the mirror and the bias row
 set unit_pitch 3.0      ;# 2 um channels: bias, mirror and tail units
@@ -227,6 +228,16 @@ set local_y   47.5      ;# vdda over the switches
 set tail_y    51.5
 set rail_t_y  55.2      ;# vdda along the top
 set spine_x   18.2      ;# vdda down the left of the switches
+
+set tap_x       40.5    ;# tap from its capacitor up to the a gates
+set vcm_x_out   71.5    ;# vcm from the pair over to the capacitors
+set vcm_entry_y 27.4    ;# vcm into the gap between the capacitor rows
+set div_top_x   21.0    ;# div_top down from the divider
+set vref_x      23.0
+set pd_x_riser  24.5
+set pd_x_port   29.0
+set ibias_x     45.5
+set wake_x      60.0
 
 set tap_cap_x 30.0      ;# centre of the tap capacitor's metal3
 set tap_cap_y 13.5
@@ -301,7 +312,8 @@ proc metal1_link {a b y1 y2} {
         set x [strip_x $index]
         rect m1 [expr {$x - 0.125}] $y1 [expr {$x + 0.125}] $y2
     }
-    set y [expr {$y1 < 28 ? $y1 : $y2}]
+    global divider_y
+    set y [expr {$y1 < $divider_y ? $y1 : $y2}]
     rect m1 [expr {[strip_x $a] - 0.125}] [expr {$y - 0.25}] [expr {[strip_x $b] + 0.125}] $y
 }
 
@@ -318,8 +330,8 @@ proc ring_tie {index y_pad y_ring} {
     mcon $x $y_ring
 }
 
-foreach {a b} {1 3 5 7 9 11} {metal1_link $a $b 0.75 $pad_bottom}
-foreach {a b} {3 5 7 9 11 13} {metal1_link $a $b $pad_top 55.5}
+foreach {a b} {1 3 5 7 9 11} {metal1_link $a $b $link_low $pad_bottom}
+foreach {a b} {3 5 7 9 11 13} {metal1_link $a $b $pad_top $link_high}
 foreach {a b} {4 6 8 10 12 14} {metal2_link $a $b 1.4}
 foreach {a b} {2 4 6 8 10 12} {metal2_link $a $b 53.5}
 foreach index {0 15} {ring_tie $index $pad_bottom $ring_low}
@@ -340,7 +352,7 @@ rect m4 [expr {$tap_via_x - 0.25}] 2.2 18.5 3.0
 
 # div_top on metal3 towards the divider switch
 drop [strip_x 1] 54.3
-rect m3 [strip_x 1] 54.15 21.15 54.45
+rect m3 [strip_x 1] 54.15 [expr {$div_top_x + 0.15}] 54.45
 
 # ------------------------------------------------------------------------------
 # Rails and wells
@@ -429,10 +441,10 @@ rect m2 39.75 [expr {$tail_y_pair - 0.2}] 48.25 [expr {$tail_y_pair + 0.2}]
 
 # tap: metal2 across the a gates, fed on metal4 from the tap capacitor
 set gate_a_y [pad_y pair_a1 -1]
-rect m2 40.5 [expr {$gate_a_y - 0.15}] [param pair_a2 x] [expr {$gate_a_y + 0.15}]
-via2 40.5 $gate_a_y
-via3 40.5 $gate_a_y
-rect m4 40.0 24.5 41.0 [expr {$gate_a_y + 0.25}]
+rect m2 $tap_x [expr {$gate_a_y - 0.15}] [param pair_a2 x] [expr {$gate_a_y + 0.15}]
+via2 $tap_x $gate_a_y
+via3 $tap_x $gate_a_y
+rect m4 [expr {$tap_x - 0.5}] 24.5 [expr {$tap_x + 0.5}] [expr {$gate_a_y + 0.25}]
 
 # ------------------------------------------------------------------------------
 # Tail row
@@ -476,11 +488,12 @@ set vcm_x [column pair_b1 d]
 drop $vcm_x $output_y
 drop $vcm_x $pair_y
 rect m3 [expr {$vcm_x - 0.15}] $output_y [expr {$vcm_x + 0.15}] $pair_y
-rect m2 $vcm_x [expr {$pair_y - 0.15}] 71.5 [expr {$pair_y + 0.15}]
-via2 71.5 $pair_y
-via3 71.5 $pair_y
-rect m4 71.0 27.1 72.0 [expr {$pair_y + 0.25}]
-rect m4 71.0 27.1 76.5 27.7
+rect m2 $vcm_x [expr {$pair_y - 0.15}] $vcm_x_out [expr {$pair_y + 0.15}]
+via2 $vcm_x_out $pair_y
+via3 $vcm_x_out $pair_y
+rect m4 [expr {$vcm_x_out - 0.5}] [expr {$vcm_entry_y - 0.3}] \
+    [expr {$vcm_x_out + 0.5}] [expr {$pair_y + 0.25}]
+rect m4 [expr {$vcm_x_out - 0.5}] [expr {$vcm_entry_y - 0.3}] 76.5 [expr {$vcm_entry_y + 0.3}]
 
 # ------------------------------------------------------------------------------
 # Switches and inverter
@@ -499,8 +512,10 @@ set y [pad_y vcm_pull 1]
 rect m1 [param vcm_pull x] [expr {$y - 0.115}] $pd_x [expr {$y + 0.115}]
 set y [pad_y div_sw -1]
 rect m1 [param div_sw x] [expr {$y - 0.115}] $pd_x [expr {$y + 0.115}]
-drop 24.5 $y h
-rect m3 24.35 $y 24.65 $top_y
+drop $pd_x_riser $y h
+rect m3 [expr {$pd_x_riser - 0.15}] $y [expr {$pd_x_riser + 0.15}] 55.05
+rect m3 [expr {$pd_x_riser - 0.15}] 54.75 [expr {$pd_x_port + 0.15}] 55.05
+rect m3 [expr {$pd_x_port - 0.15}] 54.75 [expr {$pd_x_port + 0.15}] $top_y
 
 # pd_b: inverter drains to the gates of the leg switch and the pbias pull-up
 stub inv_n s $rail_b_y
@@ -535,22 +550,22 @@ stub boost_sw s $boost_y
 # wake to the boost switch
 set y [pad_y boost_sw 1]
 via1 [param boost_sw x] $y h
-rect m2 [param boost_sw x] [expr {$y - 0.13}] 60.0 [expr {$y + 0.13}]
-via2 60.0 $y
-rect m3 59.85 0.0 60.15 $y
+rect m2 [param boost_sw x] [expr {$y - 0.13}] $wake_x [expr {$y + 0.13}]
+via2 $wake_x $y
+rect m3 [expr {$wake_x - 0.15}] 0.0 [expr {$wake_x + 0.15}] $y
 
 # ibias to the bias row's gates
 set y [pad_y bias_n1 1]
-drop 45.5 $y h
-rect m3 45.35 0.0 45.65 $y
+drop $ibias_x $y h
+rect m3 [expr {$ibias_x - 0.15}] 0.0 [expr {$ibias_x + 0.15}] $y
 
 # divider switch: div_top and vref on metal3
 drop [column div_sw d] 41.0
-rect m3 20.85 40.85 [column div_sw d] 41.15
-rect m3 20.85 40.85 21.15 54.45
+rect m3 [expr {$div_top_x - 0.15}] 40.85 [column div_sw d] 41.15
+rect m3 [expr {$div_top_x - 0.15}] 40.85 [expr {$div_top_x + 0.15}] 54.45
 drop [column div_sw s] 43.0
-rect m3 [column div_sw s] 42.85 23.15 43.15
-rect m3 22.85 42.85 23.15 $top_y
+rect m3 [column div_sw s] 42.85 [expr {$vref_x + 0.15}] 43.15
+rect m3 [expr {$vref_x - 0.15}] 42.85 [expr {$vref_x + 0.15}] $top_y
 
 # unused pads of the short-channel devices
 foreach {name side} {
@@ -588,13 +603,13 @@ proc port_label {name layer x1 y1 x2 y2} {
 set port_index 0
 rect m4 100.0 53.0 104.0 $top_y
 rect m1 68.0 $rail_t_y 70.0 $top_y
-port_label vref  m3 22.85 [expr {$top_y - 0.5}] 23.15 $top_y
-port_label ibias m3 45.35 0.0 45.65 0.5
-port_label pd    m3 24.35 [expr {$top_y - 0.5}] 24.65 $top_y
-port_label wake  m3 59.85 0.0 60.15 0.5
+port_label vref  m3 [expr {$vref_x - 0.15}] [expr {$top_y - 0.5}] [expr {$vref_x + 0.15}] $top_y
+port_label ibias m3 [expr {$ibias_x - 0.15}] 0.0 [expr {$ibias_x + 0.15}] 0.5
+port_label pd    m3 [expr {$pd_x_port - 0.15}] [expr {$top_y - 0.5}] [expr {$pd_x_port + 0.15}] $top_y
+port_label wake  m3 [expr {$wake_x - 0.15}] 0.0 [expr {$wake_x + 0.15}] 0.5
 port_label vcm   m4 100.0 [expr {$top_y - 0.5}] 104.0 $top_y
 port_label vdda  m1 68.0 [expr {$top_y - 0.5}] 70.0 $top_y
-port_label vssa  m2 50.0 0.0 52.0 0.6
+port_label vssa  m2 53.0 0.0 54.0 0.6
 
 # ------------------------------------------------------------------------------
 # Output
