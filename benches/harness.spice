@@ -13,6 +13,11 @@
 .param   tolerance = 1e-4
 .csparam tolerance = {tolerance}
 
+* KLU solves the converter runs in three quarters of the time of the default
+* sparse solver, with the same codes. No converter bench runs .noise, which
+* KLU does not serve.
+.options klu
+
 * ------------------------------------------------------------------------------
 * Supplies, reference and bias
 * ------------------------------------------------------------------------------

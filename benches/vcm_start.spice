@@ -88,12 +88,14 @@ meas tran vref_avg    avg  i(vvref) from=8u to=9u
 meas tran vref_pin    avg  v(vref) from=8u to=9u
 
 let error_mv   = 1e3 * abs(vcm_2us - vcm_settled)
+let start_mv   = 1e3 * abs(vcm_2us - 0.6)
 let offset_mv  = 1e3 * (vcm_settled - vref_pin / 2)
 let current_ua = -1e6 * (vdda_avg + vref_avg)
 
 echo "vcm_at_2us_v = $&vcm_2us"
 echo "vcm_settled_v = $&vcm_settled"
 echo "vcm_error_at_2us_mv = $&error_mv"
+echo "vcm_from_600mv_at_2us_mv = $&start_mv"
 echo "vcm_offset_mv = $&offset_mv"
 echo "active_current_ua = $&current_ua"
 .endc
