@@ -52,7 +52,7 @@ xcore vinp vinn vref ibias sample comp_clk
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-option reltol=1e-4
+option reltol=1e-4 klu
 save v(inp_source) v(inn_source) v(sample) v(xcore.top_p) v(xcore.top_n) i(vreference)
 tran 0.5n 1.84u 0 0.5n
 
