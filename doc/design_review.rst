@@ -11,8 +11,8 @@ SAR converter macro: design review record
 ===========
 
 The plan was reviewed before any circuit was drawn, by working concrete cases
-through it at the worst corner. A second reading of the plan added cases S1 to
-S4. The table below lists each case that held, its severity, the fix, and the
+through it at the worst corner. A second reading of the plan added cases P1 to
+P4. The table below lists each case that held, its severity, the fix, and the
 test or run that covers it. Cases that still lack a run are marked open and
 stand in the pending list.
 
@@ -117,7 +117,7 @@ stand in the pending list.
      - minor
      - Each transistor transient stays under 6 minutes on one thread.
      - run times in the sign-off report
-   * - S1
+   * - P1
      - The falling edge that captures a comparator decision also resets the
        comparator, so a fast reset can erase the decision inside the capture
        flip-flop's hold time.
@@ -126,7 +126,7 @@ stand in the pending list.
        the next evaluation.
      - comparator_speed bench; the hold-time constraint of the comparator
        outputs is open until the control's own flow exists
-   * - S2
+   * - P2
      - Leaving reset with pd low skipped the wake-up sequence when reset
        cleared the pd synchroniser.
      - serious
@@ -134,7 +134,7 @@ stand in the pending list.
        reset always runs the 32-cycle wake-up.
      - logic sequence test (wake after reset); every converter bench starts
        from reset
-   * - S3
+   * - P3
      - The three-parameter sine fit absorbs gain, phase and memory errors and
        passes a stuck or inverted output, and consecutive levels 21 codes
        apart hide a sampling memory.
@@ -143,7 +143,7 @@ stand in the pending list.
        only the track delay free and gain and offset held to their budgets;
        the 12 levels alternate across full scale (about 110 codes a step).
      - sine bench figure applied_error_lsb, measurement tests, levels row
-   * - S4
+   * - P4
      - A host that stops clk together with pd leaves the buffer and divider
        on for the whole sleep.
      - serious
@@ -295,3 +295,94 @@ table below lists each finding, with the fix and the run that covers it.
      - The wake benches release pd 7.5 ns before the capturing edge, which
        gives the earliest start (cycle 0 at 1.94 us).
      - wake_first_conversion and wake_after_reset rows
+
+4. Findings on the signed-off converter
+=======================================
+
+Once every row was met, the netlists, model, logic, flow and array were read
+again, and the project's tests and small experiments were rerun in scratch
+copies. The table below lists each finding, with the fix and the run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The 12 levels sat at code centres, so an ideal model, a model with
+       1.45 LSB of offset and one with both MSB plates 2 percent short all
+       agreed with the transistors within 1 LSB.
+     - serious
+     - Each level sits a quarter LSB above or below the transition into
+       its code, alternately, and the levels bench prints the residual
+       before the LSB decision of the model beside that of the transistors,
+       each against an ideal array for its own code.
+     - model_residual_agreement row (at most 0.25 LSB) at every corner;
+       tests of the residual error (known answer, both signs, short MSB
+       plates seen with opposite signs at the two ends)
+   * - S2
+     - The sampling deck reached 0.5645 V a side and the model's ramp
+       0.615 V, so the ramp's end codes used a time constant extrapolated
+       past the fit. The fitted aperture (-1.47 ns at slow) had no
+       physical sign.
+     - minor
+     - The sampling deck spans 1.05 of full scale. The aperture was
+       explained: while the top plates track, the input current pulls the
+       bottom plates off vcm through the vcm switches in proportion to the
+       slope, and when the switches open the bottom plates return and carry
+       the floating top plates with them (model description, Section 2).
+     - model_sine row (INL from the ramp); a scratch run at slow that saved
+       the bottom plates and vcm
+   * - S3
+     - The model's top-plate loads took the comparator and switch from
+       their schematic files, so a drawn block would still give schematic
+       loads.
+     - serious
+     - Every block run, the array figures' loads included, takes its cells
+       from the sign-off netlist, and the benches list them.
+     - model_agreement and model_residual_agreement rows with the blocks
+       drawn; array_cp_window row
+   * - S4
+     - One decision was captured by three flip-flops (result bit and both
+       plate controls), so an output moving inside the capture window
+       could set the result while the plates stayed at vcm. Forced in
+       Icarus, +0.3 LSB converted to 192.
+     - serious
+     - The two plate flip-flops are the capture, each from its own
+       comparator output, and the code is counted from the plates before
+       the LSB (127 + LSB + sum of (down - up) 2^k), so a pair left at vcm
+       by a split capture is counted as such. Every analog control still
+       comes straight from a flip-flop, which the flow checks.
+     - logic_bench: the plates of every conversion must account for its
+       code, and each decision is flipped and left unresolved at its
+       capturing edge (code within one of ideal); logic_flow
+   * - S5
+     - The flow timed slow with ss_100C_1v60, which is faster at 1.6 V than
+       ss_n40C_1v60 (inv_1 rise 61.0 against 75.5 ps), and fast with
+       ff_n40C_1v95 instead of the faster ff_100C_1v95.
+     - serious
+     - Slow is timed with ss_n40C_1v60 and fast with ff_100C_1v95.
+     - logic_slack_slow and logic_slack_fast rows
+   * - S6
+     - A sampling edge one cycle early, and a comparator clock at cycle 7
+       with the switches closed, both passed every logic bench, and the
+       logic benches exited 0 for any failure count.
+     - serious
+     - The logic bench checks that sample falls 7.5 periods after cycle 0
+       rises, that comp_clk rises only on cycles 8 to 15 with sample low,
+       and that a plate leaves vcm only on the falling edges of cycles 8
+       to 14. Both logic scripts exit non-zero on any failure.
+     - logic_bench row. Both mutants, run once in a scratch copy, fail it
+       (260 and 520 failures, logic bench exit 1).
+   * - S7
+     - The array's trims were fitted to Magic's figures inside the array,
+       six times what the same trim adds to a lone unit, partly over capm.
+       Without them the weight errors sum to 8.0 and 8.3 fF.
+     - minor
+     - See the array's findings in Section 5.
+     - array_weight_plate rows, array_coupling and array_cp_window rows
