@@ -462,3 +462,33 @@ No row was missed, but at slow the switch's fifth and seventh harmonics (-50.3
 and -55.7 dBc in the tracking run of 10.2) are larger than its third, which
 the switch_distortion row judges. The fifth sets the model's SFDR of 51.3 dB
 at slow.
+11. Review repairs
+==================
+
+11.1 Plate controls decoded after the decision flip-flop
+--------------------------------------------------------
+
+The first fix for a decision captured by three flip-flops kept one result
+flip-flop a decision and drove each plate pair from it through an AND gate
+with a move flag. The flow's own check of the analog controls stopped the
+run, because fourteen plate controls no longer came straight from a
+flip-flop, and such a gate can pulse for the skew between its two inputs.
+The plate flip-flops are now the captures themselves, and the code is
+counted from them.
+
+11.2 Planted reset fault read as a crash
+----------------------------------------
+
+Once the reset test exited non-zero on any unknown output, the planted
+fault that leaves dout without a reset no longer moved the logic_reset
+figure: the run gave no value, which the sign-off counts as a crash and not
+as a catch. The fault is now judged by the test's own verdict, which must
+fail and name dout.
+
+11.3 Forced decision checked against the wrong code
+---------------------------------------------------
+
+The logic bench's first flipped-decision case cleared its flag in the same
+instant as the publication check read it, so the one-code allowance was
+lost and eight cases failed on the ideal code. The flag now clears 1 ns
+later.
