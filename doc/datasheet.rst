@@ -104,7 +104,7 @@ The macro has the following pins.
    * - clk
      - input
      - 16 MHz clock. It must run before pd falls and for at least 4 rising
-       edges after pd rises.
+       edges after pd rises, and it must stop low.
    * - rst_n
      - input
      - Asynchronous reset, active low, released through a two-stage
@@ -148,11 +148,18 @@ cycle 7. The events of one conversion are listed below.
    * - Cycle 15, falling
      - LSB captured, every plate returns to vcm, sample rises
 
-Every analog control is driven by a flip-flop or a clock-gating cell. A
-conversion cut short by pd publishes nothing, and dout keeps the last
-completed code. rst_n clears dout and valid and returns every analog control
-to its power-down state at once, so the plates return to vcm as vcm is pulled
-low.
+Every analog control is driven straight by a flip-flop or a clock-gating
+cell. The two plate flip-flops of a pair are the capture of its decision,
+each from its own comparator output, and the code is counted from the plates
+before they return: code = 127 + LSB + the sum over k of (down - up) 2^k. A
+pair whose two flip-flops disagree on an output that moved inside the
+capture window stays at vcm and adds nothing, so the code always agrees with
+the charge on the array. A conversion cut short by pd publishes nothing, and
+dout keeps the last completed code. rst_n clears dout and valid and returns
+every analog control to its power-down state at once, so the plates return
+to vcm as vcm is pulled low. The comparator clock is the exception: its
+clock gate holds its enable while clk is high, so a high phase already begun
+is finished, and clk must therefore stop low.
 
 4.2 Power-down and wake-up
 --------------------------

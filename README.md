@@ -231,7 +231,7 @@ The macro has the following pins.
 | vref | input | 1.2 V reference, applied through 100 ohm |
 | vinp, vinn | input | analog inputs, 0.6 V common mode, each 0 to 1.2 V |
 | ibias | input | 2 uA bias current sourced into the macro; it keeps flowing in power-down |
-| clk | input | 16 MHz clock; it must run before pd falls and for at least 4 rising edges after pd rises |
+| clk | input | 16 MHz clock; it must run before pd falls and for at least 4 rising edges after pd rises, and it must stop low |
 | rst_n | input | asynchronous reset, active low, released through a two-stage synchroniser; reset is the powered-down state |
 | pd | input | power-down, active high, synchronised by two flip-flops |
 | dout[7:0] | output | offset binary, 128 + floor((vinp - vinn) / LSB) clamped to 0..255 |
@@ -244,15 +244,18 @@ falling edge of cycle 15 of the previous conversion, where the LSB is captured
 and the plates return to vcm, to the falling edge of cycle 7. Bits 7 to 0 are
 decided on the rising edges of cycles 8 to 15 and captured on the falling
 edges, where plate pairs 6 to 0 move. The result is published with valid at
-the next cycle 0. Every analog control is driven by a flip-flop or a
-clock-gating cell, and the conversion and comparator clocks stop in
-power-down. After pd falls, the buffer is released and wake is high for 16
+the next cycle 0. Every analog control is driven straight by a flip-flop
+or a clock-gating cell, and the conversion and comparator clocks stop in
+power-down. The plate flip-flops are the captures of the decisions, and the
+code is counted from them before the plates return. After pd falls, the buffer is released and wake is high for 16
 cycles from the third rising edge, and cycle 0 of the first conversion comes
 on the 32nd rising edge after the last edge that still saw pd high, so 1.94
 to 2.0 us after an asynchronous release. A conversion cut short by pd
 publishes nothing, and dout keeps the last completed code. rst_n clears dout
 and valid and returns every analog control to its power-down state at once,
-so the plates return to vcm as vcm is pulled low.
+so the plates return to vcm as vcm is pulled low. The comparator clock is the
+exception: its clock gate holds its enable while clk is high, so a high phase
+already begun is finished, and clk must therefore stop low.
 
 ## 6. Documents
 
