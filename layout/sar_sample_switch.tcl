@@ -98,7 +98,10 @@ set left     [expr {$x_inv_n - 1.105}]
 set right    [expr {$x_gate_n + 1.795}]
 
 # The NMOS fingers take alternate poly contacts above and below (l under
-# 0.26 um), the PMOS fingers contacts above only.
+# 0.26 um), the PMOS fingers contacts above only. Each diffusion strip reaches
+# metal1 only over the 45 percent next to its own track (in below, out above).
+# Full strips put in and out metal side by side and add about 2 fF on out; the
+# li left to carry the rest adds under 10 ohm of on-resistance.
 device gate_n $x_gate_n 0.0 sky130_fd_pr__nfet_01v8_lvt \
     w 2 l 0.15 nf 4 viagb 100 viadrn +45 viasrc -45
 device gate_p $x_gate_p 0.18 sky130_fd_pr__pfet_01v8_lvt \
