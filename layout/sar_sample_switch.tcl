@@ -8,14 +8,27 @@
 # Geometry (um)
 # ------------------------------------------------------------------------------
 # One row, left to right: inverter NMOS, inverter PMOS, gate PMOS, gate NMOS.
-# The wells of neighbours abut, so both PMOS share one n-well. Every device is
-# centred on its ring, and the y offsets put each diffusion between -1 and 1
-# (the inverter NMOS between -1 and 0) so that one horizontal track serves
-# each net across the row.
+# The wells of neighbours abut, so both PMOS share one n-well. Each device is
+# placed by its ring centre. A device drawn with poly contacts on one side
+# only has its diffusion off that centre, and the y centres below put every
+# diffusion between -1 and 1 (the inverter NMOS between -1 and 0) so that one
+# horizontal track serves each net across the row.
+set y_gate_n      0.0
+set y_gate_p      0.18
+set y_inv_p       -0.18
+set y_inv_n       -0.655
+set well_inv      1.105   ;# well half-widths of the generator cells
+set well_gate_p   3.395
+set well_gate_n   1.795
+
 set strip_pitch_n 0.48    ;# nfet_01v8_lvt fingers at l = 0.15
 set strip_pitch_p 0.64    ;# pfet_01v8_lvt fingers at l = 0.35
 set strip_inv     0.27    ;# inverter source and drain strips, l = 0.25
 set strip_half    0.115
+set contact_n     0.275   ;# poly contact centre beyond the diffusion
+set contact_p     0.32
+set pad_half_n    0.145
+set pad_half_p    0.155
 
 set track_out     0.55    ;# metal2 centre lines
 set track_in      -0.55
@@ -89,30 +102,29 @@ edit
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# x centres follow from the well half-widths of each generator cell.
 set x_inv_n  0.0
-set x_inv_p  [expr {$x_inv_n + 1.105 + 1.105}]
-set x_gate_p [expr {$x_inv_p + 1.105 + 3.395}]
-set x_gate_n [expr {$x_gate_p + 3.395 + 1.795}]
-set left     [expr {$x_inv_n - 1.105}]
-set right    [expr {$x_gate_n + 1.795}]
+set x_inv_p  [expr {$x_inv_n + 2 * $well_inv}]
+set x_gate_p [expr {$x_inv_p + $well_inv + $well_gate_p}]
+set x_gate_n [expr {$x_gate_p + $well_gate_p + $well_gate_n}]
+set left     [expr {$x_inv_n - $well_inv}]
+set right    [expr {$x_gate_n + $well_gate_n}]
 
 # The NMOS fingers take alternate poly contacts above and below (l under
 # 0.26 um), the PMOS fingers contacts above only. Each diffusion strip reaches
 # metal1 only over the 45 percent next to its own track (in below, out above).
 # Full strips put in and out metal side by side and add about 2 fF on out; the
 # li left to carry the rest adds under 10 ohm of on-resistance.
-device gate_n $x_gate_n 0.0 sky130_fd_pr__nfet_01v8_lvt \
+device gate_n $x_gate_n $y_gate_n sky130_fd_pr__nfet_01v8_lvt \
     w 2 l 0.15 nf 4 viagb 100 viadrn +45 viasrc -45
-device gate_p $x_gate_p 0.18 sky130_fd_pr__pfet_01v8_lvt \
+device gate_p $x_gate_p $y_gate_p sky130_fd_pr__pfet_01v8_lvt \
     w 2 l 0.35 nf 8 botc 0 viagt 100 viadrn +45 viasrc -45
-device inv_p $x_inv_p -0.18 sky130_fd_pr__pfet_01v8 \
+device inv_p $x_inv_p $y_inv_p sky130_fd_pr__pfet_01v8 \
     w 2 l 0.25 nf 1 topc 0
-device inv_n $x_inv_n -0.655 sky130_fd_pr__nfet_01v8 \
+device inv_n $x_inv_n $y_inv_n sky130_fd_pr__nfet_01v8 \
     w 1 l 0.25 nf 1 topc 0 viagb 100
 
 # One n-well over both PMOS
-rect nwell [expr {$x_inv_p - 1.105}] -2.1 [expr {$x_gate_p + 3.395}] 2.1
+rect nwell [expr {$x_inv_p - $well_inv}] -2.1 [expr {$x_gate_p + $well_gate_p}] 2.1
 
 # ------------------------------------------------------------------------------
 # Transmission gate, in and out
@@ -141,22 +153,26 @@ track m2 [expr {[lindex $out_strips 0] - 0.2}] $right $track_out $track_width
 # ------------------------------------------------------------------------------
 # NMOS gate: the lower contacts (fingers 0 and 2) and the upper ones (1 and 3)
 # are joined on metal1 beside the last strip, inside the ring.
-set pad_upper 1.275
-set pad_lower -1.275
+set pad_upper [expr {1 + $contact_n}]
+set pad_lower [expr {-1 - $contact_n}]
+set finger_0  [expr {$x_gate_n - 1.5 * $strip_pitch_n}]
 set joint_x   [expr {$x_gate_n + 1.325}]
-track m1 [expr {$x_gate_n - 0.865}] [expr {$joint_x + 0.07}] $pad_lower 0.23
-track m1 [expr {$x_gate_n - 0.385}] [expr {$joint_x + 0.07}] $pad_upper 0.23
+track m1 [expr {$finger_0 - $pad_half_n}] [expr {$joint_x + 0.07}] $pad_lower 0.23
+track m1 [expr {$finger_0 + $strip_pitch_n - $pad_half_n}] [expr {$joint_x + 0.07}] $pad_upper 0.23
 rect  m1 [expr {$joint_x - 0.07}] $pad_lower [expr {$joint_x + 0.07}] $pad_upper
 
 # PMOS gate bar over the eight upper contacts
-set gate_p_y [expr {0.18 + 1.14}]
-track m1 [expr {$x_gate_p - 2.395}] [expr {$x_gate_p + 2.395}] $gate_p_y 0.23
+set gate_p_y  [expr {1 + $contact_p}]
+set finger_p0 [expr {$x_gate_p - 3.5 * $strip_pitch_p}]
+set finger_p7 [expr {$x_gate_p + 3.5 * $strip_pitch_p}]
+track m1 [expr {$finger_p0 - $pad_half_p}] [expr {$finger_p7 + $pad_half_p}] $gate_p_y 0.23
 
-# sample: inverter gates and NMOS gate
-via1 $x_inv_n [expr {-0.655 - 0.62}] h
-via1 $x_inv_p [expr {-0.18 - 1.14}] h
-via1 [expr {$x_gate_n + 0.24}] $pad_lower h
-track m2 $left [expr {$x_gate_n + 0.4}] $track_sample $gate_width
+# sample: inverter gates and NMOS gate (finger 2)
+set sample_via [expr {$finger_0 + 2 * $strip_pitch_n}]
+via1 $x_inv_n [expr {-1 - $contact_n}] h
+via1 $x_inv_p [expr {-1 - $contact_p}] h
+via1 $sample_via $pad_lower h
+track m2 $left [expr {$sample_via + 0.16}] $track_sample $gate_width
 
 # sample_b: inverter drains (right strips) up to the PMOS gate bar
 foreach x [list $x_inv_n $x_inv_p] {
@@ -164,15 +180,15 @@ foreach x [list $x_inv_n $x_inv_p] {
     rect m1 [expr {$strip - $strip_half}] 0.0 [expr {$strip + $strip_half}] $track_inverse
     via1 $strip $track_inverse
 }
-via1 [expr {$x_gate_p - 4 * $strip_pitch_p + $strip_pitch_p / 2.0}] $gate_p_y h
-track m2 [expr {$x_inv_n + $strip_inv - 0.16}] \
-    [expr {$x_gate_p - 3.5 * $strip_pitch_p + 0.16}] $track_inverse $gate_width
+via1 $finger_p0 $gate_p_y h
+track m2 [expr {$x_inv_n + $strip_inv - 0.16}] [expr {$finger_p0 + 0.16}] \
+    $track_inverse $gate_width
 
 # ------------------------------------------------------------------------------
 # Supplies
 # ------------------------------------------------------------------------------
 # The inverter sources (left strips) are tied to their rings on li.
-foreach {x y} [list $x_inv_n -0.655 $x_inv_p -0.18] {
+foreach {x y} [list $x_inv_n $y_inv_n $x_inv_p $y_inv_p] {
     rect li [expr {$x - 0.925}] [expr {$y - 0.25}] [expr {$x - $strip_inv + 0.085}] [expr {$y + 0.25}]
 }
 
