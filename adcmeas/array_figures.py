@@ -9,6 +9,7 @@ the corner, and every deck and extraction is written under $SIGNOFF_DIR.
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -28,6 +29,8 @@ SIDES = ("p", "n")
 BOTTOMS = tuple(f"b{side}{plate}" for side in SIDES for plate in WEIGHTS)
 PORTS = ("top_p", "top_n") + BOTTOMS + ("vcm", "vssa")
 FIXED = ("vssa", "vcm", "ground")
+NEIGHBOURS = ("sar_comparator", "sar_sample_switch")
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 # ------------------------------------------------------------------------------
@@ -159,12 +162,17 @@ def extract_unit(folder):
 def loads_deck(header, netlist):
     """Kit unit, comparator input in reset and open switch, each at 0.6 V.
 
-    The comparator and switch come from the bench's netlist, extracted where
-    they are drawn, so the bench must list both among its cells.
+    The comparator and switch come from the bench's netlist where it holds
+    them, extracted where they are drawn, and from their schematics where
+    the bench does not list them.
     """
+    defined = set(SUBCIRCUIT.findall(Path(netlist).read_text()))
+    includes = "\n".join([f".include {netlist}"]
+                         + [f".include {ROOT / 'spice' / f'{cell}.spice'}"
+                            for cell in NEIGHBOURS if cell not in defined])
     return f"""top-plate loads at one corner
 .include {header}
-.include {netlist}
+{includes}
 
 vsupply vdda 0 {{vdd}}
 

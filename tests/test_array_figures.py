@@ -218,3 +218,16 @@ def test_bench_with_a_missing_netlist_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert figures.main([]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def test_loads_take_neighbours_from_the_netlist_first(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sar_comparator inp inn clk outp outn vdda vssa\n.ends\n")
+    deck = figures.loads_deck(tmp_path / "header.spice", netlist)
+    assert f".include {netlist}" in deck
+    assert "spice/sar_comparator.spice" not in deck
+    assert "spice/sar_sample_switch.spice" in deck
+
+    netlist.write_text("* no cells\n")
+    deck = figures.loads_deck(tmp_path / "header.spice", netlist)
+    assert "spice/sar_comparator.spice" in deck and "spice/sar_sample_switch.spice" in deck
