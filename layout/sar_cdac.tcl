@@ -402,57 +402,6 @@ for {set r 0} {$r < $side} {incr r} {
 }
 
 # ------------------------------------------------------------------------------
-# Trims
-# ------------------------------------------------------------------------------
-# A unit at the edge of its quadrant, or with its strip facing the axis, misses
-# the coupling that same-side neighbours give an inner unit. Its top plate is
-# widened over its own bottom plate, towards its strip, by the width listed for
-# the neighbours it has (1 for a same-side unit of the same orientation above,
-# below, on the strip side and on the capm side). The widths (um) bring the
-# extracted wiring share of each class to that of an inner unit; 0.955 um is
-# the widest that keeps the 0.4 um of met4.5a from the strip, so the classes
-# that reach it stay up to 0.4 fF short.
-set trim_width {
-    1111 0.0
-    1110 0.28
-    1011 0.70
-    0111 0.955
-    1101 0.86
-    1010 0.89
-    0110 0.955
-    0101 0.955
-    1001 0.955
-    0100 0.955
-}
-
-proc alike {c r d} {
-    set s [side_of $c $r]
-    set f [face $c $r]
-    set n [expr {$c + $d * $f}]
-    return [expr {[side_of $n $r] eq $s && [face $n $r] == $f}]
-}
-
-for {set r 0} {$r < $side} {incr r} {
-    for {set c 0} {$c < $side} {incr c} {
-        set s [side_of $c $r]
-        if {$s eq "d"} continue
-        set key [expr {[side_of $c [expr {$r + 1}]] eq $s}][expr {[side_of $c [expr {$r - 1}]] eq $s}]
-        append key [alike $c $r 1][alike $c $r -1]
-        set w [dict get $trim_width $key]
-        if {$w == 0} continue
-
-        # The trim reaches over the unit's metal3 edge only towards a same-side
-        # neighbour. The centre units, and the unit that the top_n crossing
-        # enters, have top-plate metal beside their strip side, so their trim
-        # keeps to the height of the top plate to leave no narrow notch.
-        set short [expr {[lsearch [concat $centre {{7 9}}] [list $c $r]] >= 0}]
-        set v1 [expr {[string index $key 1] && !$short ? -3.15 : -2.805}]
-        set v2 [expr {[string index $key 0] && !$short ? 3.15 : 2.805}]
-        urect m4 $c $r 2.0 $v1 [expr {2.075 + $w}] $v2
-    }
-}
-
-# ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 # Labels are made ports in the schematic's order.
