@@ -180,7 +180,8 @@ def measure(devices):
 
     The unit size is the most common MIM size, and a MIM of another size
     beside the grid is left out. The grid centre is the middle of
-    the units' extent, dummy ring included.
+    the units' extent, dummy ring included. The dummies, units with both
+    plates on vssa, are counted.
     """
     size = Counter((d.width, d.length) for d in devices).most_common(1)[0][0]
     units = [d for d in devices if (d.width, d.length) == size]
@@ -216,6 +217,7 @@ def measure(devices):
                 if worst is None or abs(offset) > worst[0]:
                     worst = (abs(offset), f"{side}{plate}")
     figures["centroid_offset_pitch"] = worst[0]
+    figures["dummy_units"] = sum(1 for d in units if d.bottom == DUMMY_NET)
     return figures, worst[1]
 
 

@@ -288,7 +288,7 @@ xcn1_1 top_n bn1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * plate n0, 1 units
 xcn0_0 top_n bn0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
-* dummies, 2 spare and 68 in the ring
+* dummies, 18 in the grid and 70 in the ring
 xcd_0 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcd_1 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcd_2 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -359,5 +359,23 @@ xcd_66 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcd_67 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcd_68 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcd_69 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_70 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_71 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_72 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_73 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_74 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_75 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_76 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_77 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_78 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_79 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_80 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_81 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_82 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_83 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_84 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_85 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_86 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcd_87 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 .ends sar_cdac

@@ -17,8 +17,9 @@ PLACEMENT = """
 5656565665656565
 6364636446364636
 5656565665656565
-6462646ss6462646
-6462646006462646
+6462646dd6462646
+ddddddd00ddddddd
+6462646dd6462646
 5656565665656565
 6364636446364636
 5656565665656565
@@ -47,28 +48,37 @@ def device(x, y, top, bottom, size=1200):
             f'"None" "{top}" 4416 0 "{bottom}" 0 2012160,5704')
 
 
+COLUMNS, ROWS, MIDDLE = 16, 17, 8
+
+
 def grid(table):
     """Plate character of every cell, ring included, keyed by column and row."""
     cells = {}
-    for c in range(-1, 17):
-        for r in range(-1, 17):
-            inside = 0 <= c < 16 and 0 <= r < 16
-            cells[c, r] = table[15 - r][c] if inside else "s"
+    for c in range(-1, COLUMNS + 1):
+        for r in range(-1, ROWS + 1):
+            inside = 0 <= c < COLUMNS and 0 <= r < ROWS
+            cells[c, r] = table[ROWS - 1 - r][c] if inside else "d"
     return cells
+
+
+def side_of(c, r):
+    if r == MIDDLE:
+        return "p" if c < COLUMNS // 2 else "n"
+    return "p" if (c < COLUMNS // 2) == (r < MIDDLE) else "n"
 
 
 def ext_text(table, termination=False):
     lines = [HEADER]
     for (c, r), plate in grid(table).items():
-        if plate == "s":
+        if plate == "d":
             top = bottom = "vssa"
         else:
-            side = "p" if (c < 8) == (r < 8) else "n"
+            side = side_of(c, r)
             top, bottom = f"top_{side}", f"b{side}{plate}"
         lines.append(device(c * PITCH_X, r * PITCH_Y, top, bottom))
     if termination:
-        lines.append(device(7 * PITCH_X, 17 * PITCH_Y, "top_n", "vcm", size=600))
-        lines.append(device(8 * PITCH_X, 17 * PITCH_Y, "top_p", "vcm", size=600))
+        lines.append(device(7 * PITCH_X, (ROWS + 1) * PITCH_Y, "top_n", "vcm", size=600))
+        lines.append(device(8 * PITCH_X, (ROWS + 1) * PITCH_Y, "top_p", "vcm", size=600))
     return "\n".join(lines) + "\n"
 
 
@@ -76,8 +86,8 @@ def swap(table, first, second):
     """Table with the cells at two (column, row) places exchanged."""
     rows = [list(row) for row in table]
     (c1, r1), (c2, r2) = first, second
-    a, b = rows[15 - r1][c1], rows[15 - r2][c2]
-    rows[15 - r1][c1], rows[15 - r2][c2] = b, a
+    a, b = rows[ROWS - 1 - r1][c1], rows[ROWS - 1 - r2][c2]
+    rows[ROWS - 1 - r1][c1], rows[ROWS - 1 - r2][c2] = b, a
     return ["".join(row) for row in rows]
 
 
@@ -92,34 +102,35 @@ def test_drawn_placement_is_centred_but_for_plate_0():
             assert figures[f"{side}{plate}_dy_pitch"] == pytest.approx(0, abs=1e-12)
     assert figures["p0_dx_pitch"] == pytest.approx(-0.5)
     assert figures["n0_dx_pitch"] == pytest.approx(0.5)
-    assert figures["p0_dy_pitch"] == pytest.approx(-0.5)
+    assert figures["p0_dy_pitch"] == pytest.approx(0)
     assert figures["centroid_offset_pitch"] == pytest.approx(0.5)
+    assert figures["dummy_units"] == 88
     assert worst == "p0"
 
 
 def test_swap_of_plates_6_and_0_is_caught():
-    table = swap(PLACEMENT, (7, 7), (7, 6))
+    table = swap(PLACEMENT, (7, 8), (7, 6))
     figures, worst = measure(parse_ext(ext_text(table)))
-    assert figures["p0_dy_pitch"] == pytest.approx(-1.5)
+    assert figures["p0_dy_pitch"] == pytest.approx(-2)
     assert figures["p0_dx_pitch"] == pytest.approx(-0.5)
-    assert figures["p6_dy_pitch"] == pytest.approx(1 / 64)
-    assert figures["n0_dy_pitch"] == pytest.approx(-0.5)
-    assert figures["centroid_offset_pitch"] == pytest.approx(1.5)
+    assert figures["p6_dy_pitch"] == pytest.approx(2 / 64)
+    assert figures["n0_dy_pitch"] == pytest.approx(0)
+    assert figures["centroid_offset_pitch"] == pytest.approx(2)
     assert worst == "p0"
 
 
 def test_worst_is_taken_over_both_sides_and_axes():
-    # p0 three rows down against n0 one column out, then the other way round
-    table = swap(swap(PLACEMENT, (7, 7), (7, 4)), (8, 7), (9, 7))
+    # p0 four rows down against n0 one column out, then the other way round
+    table = swap(swap(PLACEMENT, (7, 8), (7, 4)), (8, 8), (9, 8))
     figures, worst = measure(parse_ext(ext_text(table)))
-    assert figures["p0_dy_pitch"] == pytest.approx(-3.5)
+    assert figures["p0_dy_pitch"] == pytest.approx(-4)
     assert figures["n0_dx_pitch"] == pytest.approx(1.5)
-    assert figures["centroid_offset_pitch"] == pytest.approx(3.5)
+    assert figures["centroid_offset_pitch"] == pytest.approx(4)
     assert worst == "p0"
 
-    table = swap(swap(PLACEMENT, (7, 7), (7, 6)), (8, 7), (11, 7))
+    table = swap(swap(PLACEMENT, (7, 8), (7, 6)), (8, 8), (11, 8))
     figures, worst = measure(parse_ext(ext_text(table)))
-    assert figures["p0_dy_pitch"] == pytest.approx(-1.5)
+    assert figures["p0_dy_pitch"] == pytest.approx(-2)
     assert figures["n0_dx_pitch"] == pytest.approx(3.5)
     assert figures["centroid_offset_pitch"] == pytest.approx(3.5)
     assert worst == "n0"
@@ -202,7 +213,7 @@ def test_netlist_units_match_the_layout():
     assert units == ext_units(parse_ext(ext_text(PLACEMENT)))
     assert units["top_p", "bp6"] == 64
     assert units["top_n", "bn0"] == 1
-    assert units["vssa", "vssa"] == 70
+    assert units["vssa", "vssa"] == 88
     assert ("top_p", "vcm") not in units
 
 
@@ -224,7 +235,9 @@ def test_main_prints_the_row_figure_and_checks_the_netlist(tmp_path, monkeypatch
     netlist.write_text(netlist_text(PLACEMENT))
     arguments = ["array.gds", "--work", str(tmp_path), "--netlist", str(netlist)]
     assert main(arguments) == 0
-    assert "centroid_offset_pitch = 0.5000" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "centroid_offset_pitch = 0.5000" in out
+    assert "dummy_units = 88.0000" in out
 
     netlist.write_text(netlist_text(PLACEMENT).replace(" top_p bp5 ", " top_p bp4 ", 1))
     assert main(arguments) == 1

@@ -9,7 +9,8 @@ from pathlib import Path
 
 WEIGHTS = (64, 32, 16, 8, 4, 2, 1)
 UNIT_UM = 6.0
-CORE_SIDE = 16
+COLUMNS = 16
+ROWS = 17
 
 
 def unit(name, top, bottom):
@@ -39,15 +40,15 @@ def netlist():
                 lines.append(unit(f"c{side}{bit}_{index}", top, f"b{side}{bit}"))
             used += weight
 
-    # The rest of the core grid (the two spares) and a one-unit ring around it
-    # are dummies with both plates on vssa.
-    ring = (CORE_SIDE + 2) ** 2 - CORE_SIDE ** 2
-    spare = CORE_SIDE ** 2 - used
-    if spare < 0:
-        raise SystemExit(f"{used} units do not fit a {CORE_SIDE} x {CORE_SIDE} grid")
+    # The rest of the grid (the middle row and four spares) and a one-unit
+    # ring around it are dummies with both plates on vssa.
+    ring = (COLUMNS + 2) * (ROWS + 2) - COLUMNS * ROWS
+    inside = COLUMNS * ROWS - used
+    if inside < 0:
+        raise SystemExit(f"{used} units do not fit a {COLUMNS} x {ROWS} grid")
     lines.append("")
-    lines.append(f"* dummies, {spare} spare and {ring} in the ring")
-    for index in range(spare + ring):
+    lines.append(f"* dummies, {inside} in the grid and {ring} in the ring")
+    for index in range(inside + ring):
         lines.append(unit(f"cd_{index}", "vssa", "vssa"))
 
     lines.append("")
