@@ -66,14 +66,14 @@ set bus_width   0.4
 set bus_gap     1.5   ;# from the ring's metal3
 set exit_rise   3.7   ;# top-plate ports above the top ring row
 
-set dummy_top   {0.945 2.075}  ;# top-plate metal4 of a dummy, narrowed
-set guard_m3    0.74  ;# metal3 beyond the capm side, 0.4 um (met3.3d) short of the next unit
-set guard_m4    {-4.45 -3.935}  ;# metal4 guard, 0.4 um (met4.5a) from the top plate
+set dummy_top   {0.945 2.075}   ;# top-plate metal4 of a dummy, narrowed
+set guard_m3    0.74            ;# metal3 past the capm side, 0.4 um (met3.3d) from the next unit
+set guard_m4    {-4.45 -3.935}  ;# metal4 guard, 0.4 um (met4.5b) from the top plate
 set guard_via   {-4.35 -4.03}
 
-# The guards of p0 and n0 face each other, so the two cells stand apart by
-# what their guards need.
-set centre_shift [expr {$guard_m3 + 0.2 - $gap / 2}]
+# The guards of p0 and n0 face each other across the axis and need 0.4 um
+# between them, so each of the two cells moves out by half the shortfall.
+set centre_shift [expr {(2 * $guard_m3 + 0.4 - $gap) / 2}]
 
 # ------------------------------------------------------------------------------
 # Table checks
@@ -294,8 +294,7 @@ for {set r 0} {$r < $rows} {incr r} {
 # Crossing of the axis above the middle row. top_n leaves n0's strap on a
 # metal4 line up the axis to the strap of its upper quadrant. top_p leaves the
 # bar of p0 on metal5 and runs over the two spares to the bar of its upper
-# quadrant, crossing the top_n line once. Each via4 sits 0.1 um towards its
-# unit to keep 0.4 um (met4.5a) from the spare's top plate.
+# quadrant, crossing the top_n line once.
 set axis     [expr {($columns / 2 - 0.5) * $pitch_x}]
 set gap_low  [expr {[cy $middle] + $pitch_y / 2}]
 set gap_high [expr {[cy [expr {$middle + 1}]] + $pitch_y / 2}]
@@ -308,9 +307,9 @@ rect m4 [expr {[lindex [strap_piece 7 [expr {$middle + 1}] n] 1] - $strap_end}] 
     $gap_high $line_x2 [expr {$gap_high + $strap_half}]
 
 set from_x [gx 7 $middle $cap_x]
-set from_y [expr {$gap_low - 0.1}]
+set from_y $gap_low
 set to_x   [gx 8 [expr {$middle + 2}] $cap_x]
-set to_y   [expr {$gap_high + 0.1}]
+set to_y   $gap_high
 set run_y  [cy [expr {$middle + 1}]]
 drop $from_x $from_y
 drop $to_x $to_y
