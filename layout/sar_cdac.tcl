@@ -56,7 +56,7 @@ set spares    {{7 7} {8 7} {7 9} {8 9}}
 
 set bar_half    1.0   ;# metal4 bar joining top plates down a column
 set strap_half  0.32  ;# metal4 strap in the gap between two rows
-set strap_end   0.45  ;# strap end short of the axis cell edge
+set strap_end   0.45  ;# strap end inside the array, short of the cell edge
 set via4_size   1.18
 set track_pitch 0.6   ;# metal2 bottom-plate tracks under a row
 set track_width 0.3
