@@ -24,10 +24,13 @@ set pair_rows {
 set pair_w       6.88    ;# eight fingers give xinp's 55 um
 set pair_l       0.2
 set row_offset   4.41    ;# each pair row from the pair centre
-set la_bus       3.7     ;# lat_a and lat_b, metal3
-set di_bus       5.3     ;# di_a and di_b, metal3
-set in_strap     6.3     ;# inp and inn, metal3
-set half_width   12.0
+set lat_inner    3.7     ;# metal3 buses, see bus
+set lat_outer    4.8
+set di_inner     5.9
+set di_outer     7.0
+set in_strap     8.1     ;# inp and inn, metal3
+set half_width   13.7
+
 set track        0.3     ;# metal2 track width
 set bus          0.4     ;# metal3 bus width
 set rail         0.48    ;# metal1 supply rail height
@@ -84,6 +87,19 @@ proc stack {x y top} {
     if {$top >= 4} {via via3 $x $y}
 }
 
+# Each side carries a metal3 bus for each of lat_a, lat_b, di_a and di_b: the
+# net of its own side inner, its partner outer. Every device then connects on
+# its own side, and the two sides are mirror images. bus gives the x of net's
+# bus on side s (-1 left, 1 right).
+proc bus {net s} {
+    global lat_inner lat_outer di_inner di_outer
+    set home [expr {$net in {lat_a di_a} ? -1 : 1}]
+    if {$net in {lat_a lat_b}} {
+        return [expr {$s * ($home == $s ? $lat_inner : $lat_outer)}]
+    }
+    return [expr {$s * ($home == $s ? $di_inner : $di_outer)}]
+}
+
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
@@ -95,10 +111,10 @@ proc stack {x y top} {
 #   pitch    strip pitch (strips run along y, or along x when turned)
 #   gate     gate contact offset from the centre, across the strips
 #   pad      gate contact metal1 length along the strips
-proc device {name type w l nf x y {turn ""}} {
+proc device {name type w l nf x y {turn ""} args} {
     global dev
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf guard 0
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf guard 0 {*}$args
     select cell $name
     if {$turn ne ""} {clockwise 90}
     if {$turn eq "mirror"} {sideways}
@@ -187,17 +203,17 @@ set latch_bottom [expr {$clock_n_y + 1.0}]
 set tail2_y      [expr {$latch_bottom + 1.35}]
 set latn_y2      [expr {$tail2_y + 1.7}]
 set latn_y1      [expr {$latn_y2 + 2.4}]
-set latp_y2      [expr {$latn_y1 + 3.0}]
+set latp_y2      [expr {$latn_y1 + 2.5}]
 set latp_y1      [expr {$latp_y2 + 2.0}]
-set pull_y2      [expr {$latp_y1 + 4.0}]
+set pull_y2      [expr {$latp_y1 + 3.4}]
 set pull_y1      [expr {$pull_y2 + 4.4}]
-set pair_bottom  [expr {$pull_y1 + 2.6}]
+set pair_bottom  [expr {$pull_y1 + 5.1}]
 set pair_centre  [expr {$pair_bottom + 9.9}]
 set pair_top     [expr {$pair_centre + 9.9}]
-set well_edge    [expr {$latp_y2 - 1.0}]
+set well_edge    [expr {$latp_y2 - 1.25}]
 set clock_well   [expr {$clock_n_y - 1.0}]
-set side_p_y     [expr {$pair_bottom - 1.5}]
-set side_n_y     [expr {$latch_bottom + 1.0}]
+set side_p_y     [expr {$well_edge + 1.0}]
+set side_n_y     [expr {$well_edge - 1.1}]
 
 # ------------------------------------------------------------------------------
 # Input pair
@@ -234,10 +250,10 @@ set reach(tail) {}
 foreach r {0 1} {
     set row [lindex $pair_rows $r]
     set y [lindex $row_y $r]
-    device pair$r pfet $pair_w $pair_l 10 0 $y
+    device pair$r pfet $pair_w $pair_l 10 0 $y "" diffcov 40 viasrc 40 viadrn 40
 
     # drains and tail on metal2 tracks over the row
-    set track_y [dict create di_a [expr {$y + 1.2}] tail $y di_b [expr {$y - 1.2}]]
+    set track_y [dict create di_a [expr {$y + 0.6}] tail $y di_b [expr {$y - 0.6}]]
     foreach net {di_a tail di_b} {set ends($r,$net) {}}
     for {set i 0} {$i <= 10} {incr i} {
         set net [strip_net $row $i]
@@ -249,12 +265,14 @@ foreach r {0 1} {
         set xs [lsort -real $ends($r,$net)]
         set x1 [expr {[lindex $xs 0] - 0.16}]
         set x2 [expr {[lindex $xs end] + 0.16}]
-        if {$net eq "di_a"} {set x1 [expr {-$di_bus}]}
-        if {$net eq "di_b"} {set x2 $di_bus}
+        if {$net ne "tail"} {
+            set x1 [bus $net -1]
+            set x2 [bus $net 1]
+            via via2 $x1 [dict get $track_y $net]
+            via via2 $x2 [dict get $track_y $net]
+        }
         hbar m2 [dict get $track_y $net] $x1 $x2 $track
     }
-    via via2 [expr {-$di_bus}] [dict get $track_y di_a]
-    via via2 $di_bus [dict get $track_y di_b]
     stack 0 $y 4
 
     # gates: one contact each, alternating sides
@@ -266,7 +284,7 @@ foreach r {0 1} {
             # dummy gate onto the two tail strips beside it
             set x1 [expr {[lindex [strip pair$r $j] 0] - 0.115}]
             set x2 [expr {[lindex [strip pair$r [expr {$j + 1}]] 0] + 0.115}]
-            rect m1 $x1 [expr {$yp - 0.115 * $s}] $x2 [expr {$y + 3.0 * $s}]
+            rect m1 $x1 [expr {$yp - 0.115 * $s}] $x2 [expr {$y + 1.0 * $s}]
             continue
         }
         set net [dict get {A inp B inn} $c]
@@ -358,15 +376,22 @@ proc to_bus {point x_bus} {
 }
 
 # Cross-coupled quad of single-finger devices: A upper left and lower right,
-# B upper right and lower left, sources towards the axis
-proc quad {name type w l dx y1 y2} {
+# B upper right and lower left, sources towards the axis. Drains go to the
+# lat bus of their own side, gates (nets listed ul ur ll lr) from the outer
+# contact of each row.
+proc quad {name type w l dx y1 y2 gates} {
     device ${name}_ul $type $w $l 1 [expr {-$dx}] $y1
     device ${name}_ur $type $w $l 1 $dx $y1
     device ${name}_ll $type $w $l 1 [expr {-$dx}] $y2
     device ${name}_lr $type $w $l 1 $dx $y2
-    foreach corner {ul ur ll lr} {
-        to_spine ${name}_$corner
-        foreach s {-1 1} {pad_patch ${name}_$corner $s}
+    foreach corner {ul ur ll lr} drain {lat_a lat_b lat_b lat_a} gate $gates {
+        set d ${name}_$corner
+        set s [expr {[string index $corner 1] eq "l" ? -1 : 1}]
+        set row [expr {[string index $corner 0] eq "u" ? 1 : -1}]
+        to_spine $d
+        foreach side {-1 1} {pad_patch $d $side}
+        to_bus [drain_out $d 0.5 0] [bus $drain $s]
+        to_bus [gate_out $d $row 0] [bus $gate $s]
     }
 }
 
@@ -375,30 +400,22 @@ proc quad {name type w l dx y1 y2} {
 # ------------------------------------------------------------------------------
 # A is xpula (lat_a, gate di_a), B is xpulb. The lower row's gates cross
 # over to the buses of the other side on two tracks, and so do its drains.
-quad pull pfet 3 0.5 0.8 $pull_y1 $pull_y2
-to_bus [drain_out pull_ul 0.5 0] [expr {-$la_bus}]
-to_bus [drain_out pull_ur 0.5 0] $la_bus
-to_bus [drain_out pull_lr 0.5 0.3] [expr {-$la_bus}]
-to_bus [drain_out pull_ll 0.5 -0.3] $la_bus
-to_bus [gate_out pull_ul 1 0] [expr {-$di_bus}]
-to_bus [gate_out pull_ur 1 0] $di_bus
-to_bus [gate_out pull_ll -1 0] $di_bus
-to_bus [gate_out pull_lr -1 -0.5] [expr {-$di_bus}]
+quad pull pfet 3 0.5 0.8 $pull_y1 $pull_y2 {di_a di_b di_b di_a}
 
 # ------------------------------------------------------------------------------
 # Cross-coupled PMOS
 # ------------------------------------------------------------------------------
 # A is xlatpa (lat_a, gate lat_b), B is xlatpb
-quad latp pfet 0.5 0.3 0.7 $latp_y1 $latp_y2
-to_bus [drain_out latp_ul 0.5 0] [expr {-$la_bus}]
-to_bus [drain_out latp_ur 0.5 0] $la_bus
-to_bus [drain_out latp_lr 0.5 1.1] [expr {-$la_bus}]
-to_bus [drain_out latp_ll 0.5 -1.1] $la_bus
-to_bus [gate_out latp_ul 1 0] $la_bus
-to_bus [gate_out latp_ur 1 0.5] [expr {-$la_bus}]
-to_bus [gate_out latp_ll -1 0] [expr {-$la_bus}]
-to_bus [gate_out latp_lr -1 0] $la_bus
-vbar m1 0 [expr {$latp_y2 - 0.15}] $pair_bottom 0.3
+quad latp pfet 0.5 0.3 0.7 $latp_y1 $latp_y2 {lat_b lat_a lat_a lat_b}
+vbar m1 0 [expr {$latp_y2 - 0.8}] $pair_bottom 0.3
+
+# the pair's rail is too far from here for latch-up, so the spine ends on a tap
+set y [expr {$latp_y2 - 0.8}]
+rect nsubdiff -0.3 [expr {$y - 0.25}] 0.3 [expr {$y + 0.25}]
+rect nsubdiffcont -0.1 [expr {$y - 0.085}] 0.1 [expr {$y + 0.085}]
+rect li -0.2 [expr {$y - 0.165}] 0.2 [expr {$y + 0.165}]
+rect mcon -0.1 [expr {$y - 0.085}] 0.1 [expr {$y + 0.085}]
+rect m1 -0.25 [expr {$y - 0.2}] 0.25 [expr {$y + 0.2}]
 
 # ------------------------------------------------------------------------------
 # Cross-coupled NMOS and latch tail
@@ -406,15 +423,7 @@ vbar m1 0 [expr {$latp_y2 - 0.15}] $pair_bottom 0.3
 # A is xlatna (lat_a, gate lat_b), B is xlatnb. Their sources form the foot,
 # which runs down the axis to xtail2, turned so that both its gate contacts
 # sit at the same height on either side of the axis.
-quad latn nfet 1 2 1.6 $latn_y1 $latn_y2
-to_bus [drain_out latn_ul 0.5 0] [expr {-$la_bus}]
-to_bus [drain_out latn_ur 0.5 0] $la_bus
-to_bus [drain_out latn_lr 0.5 0.3] [expr {-$la_bus}]
-to_bus [drain_out latn_ll 0.5 -0.3] $la_bus
-to_bus [gate_out latn_ul 1 0] $la_bus
-to_bus [gate_out latn_ur 1 0.5] [expr {-$la_bus}]
-to_bus [gate_out latn_ll -1 -0.1] [expr {-$la_bus}]
-to_bus [gate_out latn_lr -1 -0.1] $la_bus
+quad latn nfet 1 2 1.6 $latn_y1 $latn_y2 {lat_b lat_a lat_a lat_b}
 
 device tail2 nfet 0.42 1 1 0 $tail2_y turn
 lassign [strip tail2 0] x foot_y
@@ -425,8 +434,29 @@ foreach s {-1 1} {via via1 [lindex [pad tail2 0 $s] 0] $tail2_y}
 hbar m2 $tail2_y -0.6 0.6 0.26
 via via2 0 $tail2_y
 
-foreach s {-1 1} {
-    vbar m3 [expr {$s * $la_bus}] [expr {$latn_y2 - 1.0}] [expr {$pull_y1 + 0.2}] $bus
+# ------------------------------------------------------------------------------
+# lat crossing
+# ------------------------------------------------------------------------------
+# The one place where lat_a and lat_b change sides: two tracks between the
+# pull-ups and the vdda rail, each from its inner bus to its outer bus on the
+# other side. The pair is symmetric about its own centre when turned half a
+# turn with a and b exchanged, and vdda tracks at equal distance above and
+# below screen it from everything else.
+set cross_y [expr {$pull_y1 + 3.52}]
+hbar m2 [expr {$cross_y + 0.3}] [bus lat_a -1] [bus lat_a 1] $track
+via via2 [bus lat_a -1] [expr {$cross_y + 0.3}]
+via via2 [bus lat_a 1] [expr {$cross_y + 0.3}]
+hbar m2 [expr {$cross_y - 0.3}] [bus lat_b -1] [bus lat_b 1] $track
+via via2 [bus lat_b -1] [expr {$cross_y - 0.3}]
+via via2 [bus lat_b 1] [expr {$cross_y - 0.3}]
+foreach dy {-0.9 0.9} {
+    hbar m2 [expr {$cross_y + $dy}] [expr {-$lat_outer - 0.5}] [expr {$lat_outer + 0.5}] $track
+    via via1 0 [expr {$cross_y + $dy}]
+}
+foreach net {lat_a lat_b} {
+    foreach s {-1 1} {
+        vbar m3 [bus $net $s] [expr {$latn_y2 - 1.0}] [expr {$cross_y + 1.0}] $bus
+    }
 }
 tap_rail vssa $latch_bottom [expr {-$half_width}] $half_width
 
@@ -434,15 +464,16 @@ tap_rail vssa $latch_bottom [expr {-$half_width}] $half_width
 # Output stages
 # ------------------------------------------------------------------------------
 # Each side holds its inverter and its NOR gate, turned so that the strips run
-# across the column. The PMOS hang from the vdda rail over the latch, the
-# NMOS stand on its vssa rail, and the two NOR PMOS share their middle strip.
-set x_lat  6.26    ;# inverter input line
-set x_inv  7.0
-set x_in   8.44    ;# NOR input from the other side, metal3
-set x_nor2 8.925
-set x_out  9.6     ;# NOR output, metal3
-set x_nor1 10.5
-set x_rst  11.2    ;# inverter output on to the NOR gates
+# across the column, PMOS just above the well edge and NMOS just below, so
+# that lat_a and lat_b stay short. The supplies come down from the rails
+# instead. The two NOR PMOS share their middle strip.
+set x_lat  7.96    ;# inverter input line
+set x_inv  8.7
+set x_in   10.14   ;# NOR input from the other side, metal3
+set x_nor2 10.625
+set x_out  11.3    ;# NOR output, metal3
+set x_nor1 12.2
+set x_rst  12.9    ;# inverter output on to the NOR gates
 foreach {s side lat inv out in} {-1 a lat_a reset outp outn 1 b lat_b set outn outp} {
     device invp_$side pfet 0.84 0.15 1 [expr {$s * $x_inv}] $side_p_y turn
     device invn_$side nfet 0.42 0.15 1 [expr {$s * $x_inv}] $side_n_y turn
@@ -462,8 +493,9 @@ foreach {s side lat inv out in} {-1 a lat_a reset outp outn 1 b lat_b set outn o
     lassign [pad invn_$side 0 [expr {-$s}]] xn yn
     vbar m1 $x $side_n_y $side_p_y 0.26
     hbar m1 $side_n_y $xn $x 0.32
-    hbar m2 $latp_y1 [expr {$s * $la_bus}] $x $track
-    via via1 $x $latp_y1
+    set y [lindex [pad latp_l[expr {$s < 0 ? "l" : "r"}] 0 -1] 1]
+    hbar m2 $y [bus $lat $s] $x $track
+    via via1 $x $y
     pad_patch invp_$side $s
     pad_patch invn_$side $s
 
@@ -538,7 +570,7 @@ vbar m3 0 $clock_lo $tail2_y $bus
 via via1 3.2 $clock_hi
 
 foreach {s name} {-1 rsta 1 rstb} {
-    set x [expr {$s * $di_bus}]
+    set x [expr {$s * $di_inner}]
     device $name nfet 0.42 0.15 1 $x $clock_n_y turn
     vbar m1 $x [lindex [strip $name 0] 1] $latch_bottom 0.3
     lassign [strip $name 1] x y
@@ -548,7 +580,7 @@ foreach {s name} {-1 rsta 1 rstb} {
     via via1 $xp $clock_hi
     pad_patch $name $s
 }
-hbar m2 $clock_hi [expr {-$di_bus + 0.485}] [expr {$di_bus - 0.485}] $track
+hbar m2 $clock_hi [expr {-$di_inner + 0.485}] [expr {$di_inner - 0.485}] $track
 
 device tail1 pfet 2 0.5 1 0 $tail1_y turn
 vbar m1 0 [lindex [strip tail1 0] 1] $clock_vdda 0.6
@@ -572,11 +604,25 @@ rect nwell [expr {-$half_width}] $well_edge $half_width [expr {$pair_top + 0.6}]
 rect nwell [expr {-$half_width}] [expr {$tail1_y - 0.8}] $half_width $clock_well
 vbar m4 0 $tail_y [expr {$pair_top - 0.5}] 0.4
 foreach s {-1 1} {
-    vbar m3 [expr {$s * $di_bus}] [expr {$clock_n_y - 0.42}] [expr {$pair_top - 0.5}] $bus
+    vbar m3 [expr {$s * $di_inner}] [expr {$clock_n_y - 0.42}] [expr {$pair_top - 0.5}] $bus
+    vbar m3 [expr {$s * $di_outer}] [expr {$pull_y2 - 2.0}] [expr {$pair_top - 0.5}] $bus
     set x [expr {$s * ($half_width - 0.3)}]
     vbar m4 $x [expr {$clock_vdda - 0.3}] [expr {$pair_top + 0.3}] 0.6
     foreach y [list $clock_vdda $pair_bottom $pair_top] {stack $x $y 4}
 }
+
+# ------------------------------------------------------------------------------
+# Inner net labels
+# ------------------------------------------------------------------------------
+foreach net {lat_a lat_b di_a di_b} {
+    set x [bus $net [expr {$net in {lat_a di_a} ? -1 : 1}]]
+    box [format %.3fum [expr {$x - 0.2}]] [format %.3fum $pull_y1] [format %.3fum [expr {$x + 0.2}]] [format %.3fum [expr {$pull_y1 + 0.4}]]
+    label $net c m3
+}
+box 0 [format %.3fum $tail2_y] 0 [format %.3fum $tail2_y]
+label clk_buf c m2
+box 0 [format %.3fum [expr {$pair_top - 1}]] 0 [format %.3fum [expr {$pair_top - 1}]]
+label tail c m4
 
 # ------------------------------------------------------------------------------
 # Ports
