@@ -28,7 +28,7 @@ set lat_inner    3.7     ;# metal3 buses, see bus
 set lat_outer    4.8
 set di_inner     5.9
 set di_outer     7.0
-set in_strap     8.1     ;# inp and inn, metal3
+set in_strap     3.25    ;# inp and inn, metal3, up to the top edge
 set half_width   13.7
 
 set track        0.3     ;# metal2 track width
@@ -305,16 +305,16 @@ foreach key [array names gate_tracks] {
     lassign [split $key ,] yt net
     set xs [lsort -real $gate_tracks($key)]
     if {$net eq "inp"} {
-        hbar m2 $yt [expr {-$in_strap}] [expr {[lindex $xs end] + 0.16}] $track
+        hbar m2 $yt [expr {-$in_strap}] [expr {[lindex $xs end] + 0.16}] 0.2
         via via2 [expr {-$in_strap}] $yt
     } else {
-        hbar m2 $yt [expr {[lindex $xs 0] - 0.16}] $in_strap $track
+        hbar m2 $yt [expr {[lindex $xs 0] - 0.16}] $in_strap 0.2
         via via2 $in_strap $yt
     }
 }
 
 foreach s {-1 1} {
-    vbar m3 [expr {$s * $in_strap}] [expr {$pair_bottom + 0.5}] [expr {$pair_top - 0.5}] $bus
+    vbar m3 [expr {$s * $in_strap}] [expr {$pair_bottom + 0.5}] [expr {$pair_top + 0.6}] 0.3
 }
 tap_rail vdda $pair_top [expr {-$half_width}] $half_width
 tap_rail vdda $pair_bottom [expr {-$half_width}] $half_width
@@ -637,9 +637,8 @@ proc port_label {name layer x1 y1 x2 y2} {
 
 set port_index 0
 foreach {s name} {-1 inp 1 inn} {
-    hbar m3 $pair_centre [expr {$s * $in_strap}] [expr {$s * $half_width}] $bus
-    port_label $name m3 [expr {$s * $half_width}] [expr {$pair_centre - 0.2}] \
-        [expr {$s * ($half_width - 0.4)}] [expr {$pair_centre + 0.2}]
+    set x [expr {$s * $in_strap}]
+    port_label $name m3 [expr {$x - 0.15}] [expr {$pair_top + 0.2}] [expr {$x + 0.15}] [expr {$pair_top + 0.6}]
 }
 vbar m3 $input(clk1) 0 [expr {$clock_p_y + 0.5}] $bus
 stack $input(clk1) [expr {$clock_p_y + 0.5}] 3
