@@ -23,7 +23,8 @@ rclk   clk_src  clk   50
 * ------------------------------------------------------------------------------
 * A held difference of polarity sign sets each decision. With side 1 the cell
 * steps inp by step, up during evaluation and back down in reset, and with
-* side -1 it steps inn. Ammeters at both pins hold their charge on cmeter.
+* side -1 it steps inn. Ammeters at both pins hold their charge on cmeter,
+* whose 1 Tohm leak only gives the operating point a path.
 .subckt comparator_cell clk vdda vssa node_p node_n charge_p charge_n sign=1 side=1 step=0
 vinp   inp_src  vssa  pwl(0 {cm+sign*held/2}  {start+period+8n} {cm+sign*held/2}
 +                         {start+period+9n} {cm+sign*held/2+step*(1+side)/2}
@@ -44,6 +45,8 @@ bpin_p 0  charge_p  i = i(vpin_p)
 bpin_n 0  charge_n  i = i(vpin_n)
 cpin_p charge_p  0  {cmeter}
 cpin_n charge_n  0  {cmeter}
+rpin_p charge_p  0  1T
+rpin_n charge_n  0  1T
 
 xdut   inp inn clk outp outn vdda vssa  sar_comparator
 

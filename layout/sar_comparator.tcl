@@ -79,12 +79,15 @@ proc via {layer x y} {
     }
 }
 
-# Stack of contacts from metal1 up to the given metal
+# Stack of contacts from metal1 up to the given metal. A metal3 landing
+# between two contacts is widened to its minimum area.
 proc stack {x y top} {
     via via1 $x $y
     if {$top >= 3} {via via2 $x $y}
-    if {$top >= 4} {square m3 $x $y 0.5}
-    if {$top >= 4} {via via3 $x $y}
+    if {$top >= 4} {
+        square m3 $x $y 0.5
+        via via3 $x $y
+    }
 }
 
 # Each side carries a metal3 bus for each of lat_a, lat_b, di_a and di_b: the
@@ -105,9 +108,9 @@ proc bus {net s} {
 # ------------------------------------------------------------------------------
 # Every device comes from the kit's generator with contacts on both ends of
 # its gates, which makes the cell symmetric about the gate centre. device
-# places it centred on x y, turned a quarter clockwise with "turn", and then
-# flipped left to right with "mirror". The
-# geometry the wiring needs is kept in dev(NAME,...):
+# places it centred on x y, turned a quarter clockwise with "turn", or turned
+# and then flipped left to right with "mirror". The geometry that the wiring
+# needs is kept in dev(NAME,...):
 #   pitch    strip pitch (strips run along y, or along x when turned)
 #   gate     gate contact offset from the centre, across the strips
 #   pad      gate contact metal1 length along the strips
@@ -134,7 +137,6 @@ proc device {name type w l nf x y {turn ""} args} {
     set dev($name,pitch) $pitch
     set dev($name,gate) $gate
     set dev($name,pad) [expr {max(0.29, $l - 0.04)}]
-    set dev($name,w) $w
 }
 
 # Centre of diffusion strip i, counted from the left (from the top when turned)
@@ -166,10 +168,6 @@ proc pad_side {j} {
     return [expr {$j % 2 ? 1 : -1}]
 }
 
-drc off
-load sar_comparator
-edit
-
 # Supply rail: tap diffusion, contacts and metal1 across x1..x2
 proc tap_rail {net y x1 x2} {
     global rail
@@ -186,6 +184,10 @@ proc tap_rail {net y x1 x2} {
     rect mcon [expr {$x1 + 0.5}] [expr {$y - 0.085}] [expr {$x2 - 0.5}] [expr {$y + 0.085}]
     hbar m1 $y $x1 $x2 $rail
 }
+
+drc off
+load sar_comparator
+edit
 
 # ------------------------------------------------------------------------------
 # Floor plan
@@ -239,20 +241,20 @@ proc strip_net {row i} {
     return [dict get {A di_a B di_b} $left]
 }
 
+# Gate contacts lie in three channels, over, between and under the rows. In
+# the outer channels the gates of the row's own device come to the inner
+# track, and the middle channel has inp above inn.
 set pad_reach {inner 0.55 outer 1.05}
 set row_y [list [expr {$pair_centre + $row_offset}] [expr {$pair_centre - $row_offset}]]
-set reach(inp) {}
-set reach(inn) {}
-set reach(di_a) {}
-set reach(di_b) {}
-set reach(tail) {}
 
 foreach r {0 1} {
     set row [lindex $pair_rows $r]
     set y [lindex $row_y $r]
+    # Strip contacts cover 40 percent of the width to keep the drain strips
+    # short beside the tail ones.
     device pair$r pfet $pair_w $pair_l 10 0 $y "" diffcov 40 viasrc 40 viadrn 40
 
-    # drains and tail on metal2 tracks over the row
+    # drains and tail on metal2 tracks over the row, drains to both buses
     set track_y [dict create di_a [expr {$y + 0.6}] tail $y di_b [expr {$y - 0.6}]]
     foreach net {di_a tail di_b} {set ends($r,$net) {}}
     for {set i 0} {$i <= 10} {incr i} {
@@ -398,8 +400,7 @@ proc quad {name type w l dx y1 y2 gates} {
 # ------------------------------------------------------------------------------
 # Pull-ups
 # ------------------------------------------------------------------------------
-# A is xpula (lat_a, gate di_a), B is xpulb. The lower row's gates cross
-# over to the buses of the other side on two tracks, and so do its drains.
+# A is xpula (lat_a, gate di_a), B is xpulb
 quad pull pfet 3 0.5 0.8 $pull_y1 $pull_y2 {di_a di_b di_b di_a}
 
 # ------------------------------------------------------------------------------
@@ -439,9 +440,9 @@ via via2 0 $tail2_y
 # ------------------------------------------------------------------------------
 # The one place where lat_a and lat_b change sides: two tracks between the
 # pull-ups and the vdda rail, each from its inner bus to its outer bus on the
-# other side. The pair is symmetric about its own centre when turned half a
-# turn with a and b exchanged, and vdda tracks at equal distance above and
-# below screen it from everything else.
+# other side. Turned half a turn about their midpoint, the two tracks exchange
+# nets, and vdda tracks at equal distance above and below screen them from
+# the rest, so that neither net sees more of its neighbours than the other.
 set cross_y [expr {$pull_y1 + 3.52}]
 hbar m2 [expr {$cross_y + 0.3}] [bus lat_a -1] [bus lat_a 1] $track
 via via2 [bus lat_a -1] [expr {$cross_y + 0.3}]
@@ -616,7 +617,8 @@ foreach s {-1 1} {
 # ------------------------------------------------------------------------------
 foreach net {lat_a lat_b di_a di_b} {
     set x [bus $net [expr {$net in {lat_a di_a} ? -1 : 1}]]
-    box [format %.3fum [expr {$x - 0.2}]] [format %.3fum $pull_y1] [format %.3fum [expr {$x + 0.2}]] [format %.3fum [expr {$pull_y1 + 0.4}]]
+    set y [expr {$net in {lat_a lat_b} ? $pull_y1 : $pull_y2}]
+    box [format %.3fum [expr {$x - 0.2}]] [format %.3fum $y] [format %.3fum [expr {$x + 0.2}]] [format %.3fum [expr {$y + 0.4}]]
     label $net c m3
 }
 box 0 [format %.3fum $tail2_y] 0 [format %.3fum $tail2_y]
