@@ -61,7 +61,9 @@ xhigh  diff_high  outp_high  outn_high  vdda vssa  comparator_cell
 * first evaluation, where the sign of outp - outn is the decision, so no
 * earlier decision enters the trip point. Each cell's trip point is bisected
 * to 0.5 uV between -8 and +8 mV, and the offset is their mean. The step
-* limit is 10 ps.
+* limit is 10 ps. On the drawn comparator it gave -0.0442, -0.0327 and
+* -0.0728 mV at typical, slow and fast, and the same three figures to the
+* last digit with a 5 ps limit and again with reltol 1e-4.
 .control
 set num_threads=1
 set lo_low = -8m
