@@ -143,7 +143,7 @@ model-compare: build
 # Shortest bench of each block at the corner crossings, outside CI
 CROSSINGS         := crossings/sar_adc8_crossings.toml
 CROSSING_CORNERS  := ss_cold ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
-CROSSING_BENCHES  := comparator_speed comparator_noise vcm_loop vcm_start driver_settle driver_illegal switch
+CROSSING_BENCHES  := comparator_decision comparator_noise vcm_loop vcm_start driver_settle driver_illegal switch
 
 crossings: netlists layout
 	@status=0; for bench in $(CROSSING_BENCHES); do \

@@ -124,7 +124,7 @@ stand in the pending list.
      - serious
      - An SR latch in the comparator holds the decision through reset until
        the next evaluation.
-     - comparator_speed bench; the hold-time constraint of the comparator
+     - comparator_decision bench; the hold-time constraint of the comparator
        outputs is open until the control's own flow exists
    * - P2
      - Leaving reset with pd low skipped the wake-up sequence when reset

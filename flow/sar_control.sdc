@@ -28,8 +28,9 @@ set outside [at_mean_arrival clk]
 # ------------------------------------------------------------------------------
 # Comparator outputs
 # ------------------------------------------------------------------------------
-# A decision is ready comparator_decision_ns after comp_clk rises and is
-# captured on the falling edge. The comparator's output latch holds it
+# A decision is ready comparator_decision_ns after comp_clk rises at the
+# logic pin, the core's clock buffer included, and is captured on the falling
+# edge. The comparator's output latch holds it
 # through the reset that the same falling edge starts, so the earliest
 # change, comparator_hold_ns after comp_clk falls, comes from the next
 # decision. Once the tree is built both count from comp_clk at its pin.
