@@ -313,8 +313,8 @@ array (residual_error_lsb), an analog figure that moves with every sample.
 The first drawing extracted 9.5 fF between top_p and top_n against a 2 fF
 budget. P and N top plates faced each other at the axis and at the quadrant
 edges, and metal5 rail ends added more. The bottom-plate strips were turned to
-face the axis, a narrow vssa screen on metal4 was placed between the quadrant
-rows, and the rails were cut short. The final array reads 1.09 fF.
+face the axis, a row of dummies with a vssa band on metal4 now separates the
+quadrant rows, and the rails were cut short. The array reads 1.02 fF.
 
 7.2 via4 over the MIM contact
 -----------------------------
@@ -326,26 +326,34 @@ errors. The vias sit on metal4 bars between the units.
 --------------------------
 
 The generator places its capacitor 0.73 um off the centre of its cell, which
-put plate 0's centroid 0.58 pitch from the grid centre. The four centre cells
-are turned the other way, which brings it to 0.42 pitch in x and 0.5 in y.
+put plate 0's centroid 0.58 pitch from the grid centre. Units p0 and n0 sit
+in the middle dummy row at the axis, turned so that their capacitors face it,
+and stand 0.37 um further out so that their facing guards keep capm.11. Plate
+0 is then 0.46 pitch off in x and on the centre in y.
 
 7.4 Weight errors against a unit extracted alone
 ------------------------------------------------
 
 Held to a unit extracted alone (device plus c0, 3.65 fF), the weight errors of
 the first drawing summed to 110 fF a side, because every unit inside the array
-carries about 0.9 fF more wiring to its own bottom plate. That share is common
+carries about 1 fF more wiring to its own bottom plate. That share is common
 to every unit, scales all weights alike and only sets the gain against C_p.
-The weight errors are now taken against the array's own mean unit, and the
-wiring share of a unit is printed beside them (unit_wiring_ff). Against the
-mean unit the first drawing still had per-plate errors up to 2 fF (plate 3 at
-+2.0 fF, plates 4 and 2 at -1.4 fF) from units at a quadrant edge or beside
-the axis, which miss the coupling that same-side neighbours give an inner
-unit. Each such unit's top plate is widened towards its own strip by a width
-taken from a table keyed by its neighbours. The widths were fitted to Magic's
-extraction and are a calibration of that extractor. The final sum is 1.54 fF,
-every plate inside its own budget (array_figures bench on the extracted
-array, CI run of 2026-12-25).
+The weight errors are taken against the array's own mean unit, and the
+wiring share of a unit is printed beside them (unit_wiring_ff).
+
+Against the mean unit, per-plate errors still reached 2 fF (plate 3 at
++2.1 fF, plates 4 and 2 at -1.3 and -1.45 fF, sums 8.0 and 8.3 fF). A
+first repair widened the top plate of each edge unit by widths fitted to
+Magic's extraction, which calibrated the extractor rather than the array, and
+was removed. Extraction with every unit on its own net then showed that
+units on the quadrant lines and beside the axis carried 0.6 to 0.7 fF less
+wiring than inner units, and that those positions held only plates 6, 4, 2
+and 0. The array now gives every unit the same surroundings by construction:
+a dummy row between the quadrants, a metal4 strap over the unit's own half of
+every row gap, a metal4 guard on the capm side of its top plate, metal1 under
+its half of every gap, and metal2 lines of its own bottom plate beside the
+tracks under it. The errors sum to 0.70 fF, the largest being plate 0 at
+0.24 fF (array_figures bench on the extracted array).
 
 7.5 Top-plate parasitic twice the unit
 --------------------------------------
@@ -362,17 +370,41 @@ the top plates' fringe field ends on a plate that moves with the unit rather
 than on the substrate, and the top_p crossing was moved off the spares. Rails
 in alternate gaps only (44.7 fF to the substrate) and narrower bars
 (2.5 fF more) were tried first and made it worse, because neighbouring wires
-shield each other in Magic's fringe model. The array now adds 23.4 fF to top_p
-and 23.7 fF to top_n, and C_p is 80 to 83 fF over the corners (array_figures
-bench on the extracted array, CI run of 2026-12-25).
+shield each other in Magic's fringe model. With the construction of 7.4 the
+array adds 28.3 fF to top_p and 26.2 fF to top_n, and C_p with the schematic
+switch and comparator is 83 to 88 fF over the corners (array_figures bench
+on the extracted array).
 
-7.6 Trim and landing-pad rules
-------------------------------
+7.6 Landing-pad rules
+---------------------
 
-Trims wider than 0.955 um broke the 0.4 um wide-metal spacing to the strip
-(met4.5a and met4.5b), and trims taller than the top plate left a narrow notch
-(met4.2). Trims are capped at 0.955 um and keep to the top plate's height. A
-metal5 landing pad under 1.6 um broke met5.1 and met5.3 and was widened.
+A metal5 landing pad under 1.6 um broke met5.1 and met5.3 and was widened.
+
+7.7 Track coupling to the straps
+--------------------------------
+
+The outermost metal2 track under a row coupled to the metal4 straps through
+Magic's fringe model, about 0.12 fF a track, and moved plates 5 and 4 by
+about 0.2 fF. Metal2 lines of each unit's own bottom plate above and below
+its tracks removed it (under 0.01 fF a track).
+
+7.8 Top-plate parasitic with full straps
+----------------------------------------
+
+Straps over whole gaps made every unit equal within 0.01 fF but added 33 fF
+to each top plate, and C_p left its window at fast by 1.7 fF. Straps over each
+unit's own half gap, dummy contacts narrowed to the strip side and a vssa band
+along the middle row brought the fast margin to +11.9 fF. Narrowing the
+middle-row dummies without the band first raised the top_p to top_n coupling
+from 1.4 to 2.3 fF, because their top plates had screened the two sides.
+
+7.9 Floating ring dummies
+-------------------------
+
+Narrowed contacts took the ring-column dummies off their vssa bar, which ran
+over the capacitor's centre. LVS still matched, because it drops shorted
+dummies, but the array figures deck stopped on a singular matrix. The
+ring-column bars now run over the narrowed contact.
 
 8. Array benches
 ================
@@ -492,3 +524,132 @@ The logic bench's first flipped-decision case cleared its flag in the same
 instant as the publication check read it, so the one-code allowance was
 lost and eight cases failed on the ideal code. The flag now clears 1 ns
 later.
+
+12. Comparator layout
+=====================
+
+12.1 Shorted latch nets
+-----------------------
+
+Two crossing metal2 tracks in the latch, a drain of the cross-coupled PMOS
+and a gate stub of the cross-coupled NMOS, overlapped and shorted lat_a to
+lat_b. Magic's DRC does not see an overlap on one layer, and LVS found it.
+The rows were moved apart.
+
+12.2 Latch-up spacing
+---------------------
+
+Once the input pair moved up, the cross-coupled PMOS lay more than 15 um from
+any n-tap (LU.3). The vdda spine now ends on a tap under them.
+
+12.3 Systematic offset of the first drawing
+-------------------------------------------
+
+The first drawing read -1.14 mV of systematic offset. Crossing tracks inside
+the cross-coupled quads left C(di_a, lat_a) 0.22 fF above C(di_b, lat_b), and
+each of di and lat about 0.3 fF apart. The offset moves by 1.2 mV per fF on
+di, 1.0 mV per fF on lat, 3.7 mV per fF from di to lat and 4.6 mV per fF from
+clk_bar to di. Each side now has its own pair of buses with one screened
+crossing, which leaves 0.003 fF of imbalance on di and 0.02 fF on lat.
+
+12.4 Metastable output latch in the offset bench
+------------------------------------------------
+
+The first systematic-offset bench read -0.28 mV at slow. From a plain
+operating point the output NOR latch sat at its metastable point (0.81 V on
+both outputs) and kicked di_a and di_b apart as it resolved during the first
+evaluation. The bench now runs two cells, with the latch preset to each state
+by .nodeset, and prints their mean.
+
+12.5 Slow decisions from wiring
+-------------------------------
+
+The decision time grew from 4.1 to 6.7 ns at typical. The wiring put about
+30 fF on each di node and 23 fF on each lat node, mostly from metal3 buses
+0.3 um apart and a long line from the latch to the output stage. Buses 0.7 um
+apart, a compact output stage at the well edge and 40 percent strip contacts
+in the pair bring it to 6.1 ns (4.2 ns on the schematic).
+
+12.6 Input capacitance
+----------------------
+
+The reset-phase input capacitance first read 45.8 fF against 34.5 fF on the
+schematic, because the input straps ran outside the di buses and the ports
+sat at the cell's sides. With the straps beside the pair and the ports at the
+top edge it reads 43.1 fF. The rest lies in the finger structure itself.
+
+12.7 Input capacitance bench without a DC path
+----------------------------------------------
+
+The charge meters of the input capacitance bench had no DC path, so the
+operating point fell back to a transient. A 1 Tohm leak (a 1 s time constant)
+gives it one.
+
+13. Sampling switch layout
+==========================
+
+13.1 Levels row unjudged on a schematic array
+---------------------------------------------
+
+The switch's configuration first listed the array, comparator, drivers and
+buffer as schematic cells, and the sign-off command judged the levels row as
+met on the schematic only, which fails a configuration of drawn blocks. The
+drawn array is now listed with its layout, and the deck takes the comparator,
+drivers and buffer from their schematics.
+
+13.2 Open capacitance over its row at slow
+------------------------------------------
+
+The first drawing read 15.10 fF of open capacitance at slow against 15 fF.
+Metal1 on the whole length of every source and drain strip, with the in and
+out tracks 0.5 um apart, put 4.3 fF between in and out. Each strip now reaches
+metal1 only over the 45 percent next to its own track, and the tracks are
+0.3 um wide at +/-0.55 um, which gives 2.1 fF between them and 12.86 fF at
+slow.
+
+13.3 Metal1 spacing at the gate contacts
+----------------------------------------
+
+The metal1 around the gate contacts' via1 came 0.115 um from the strip ends
+(met1.2). It now lies along the contact.
+
+13.4 On-resistance of 2 um fingers
+----------------------------------
+
+The drawn switch reads 292 ohm at mid-scale at slow against 251 ohm on the
+schematic, because the models bin a 2 um finger apart from an 8 um device. A
+schematic split into 2 um fingers gives the same figure. The third harmonic
+stays inside its row (0.73 mV at slow, 1.17 mV at typical against 1.5 mV).
+
+14. Vcm buffer layout
+=====================
+
+14.1 Guard rings on every transistor
+------------------------------------
+
+The device generator draws a guard ring round every transistor unless told
+otherwise, and the first drawing gave about 13,000 Magic DRC errors (local
+interconnect and contact spacing, n-well spacing). Every transistor now has
+guard 0, and each row has its own tap strips.
+
+14.2 Small gate pads
+--------------------
+
+The unused gate pads of the 0.15 to 0.18 um devices broke metal1's minimum
+area (met1.6). Each is grown outwards by 0.1 um.
+
+14.3 Loop bench judged on the schematic
+---------------------------------------
+
+The loop deck hangs both arrays on vcm through their drivers and switches,
+and in a configuration of drawn blocks the sign-off command judged its row as
+met on the schematic only. The loop bench now runs from a command that takes
+the buffer from the sign-off netlist and its neighbours from their
+schematics.
+
+14.4 MIM bottom-plate strip
+---------------------------
+
+Setting bconnect 0 does not remove the MIM generator's metal4 bottom-plate
+strip, which blocked one metal4 sheet over all four vcm units. The left
+column of units is flipped so that the strips face outwards.
