@@ -386,3 +386,106 @@ covers it.
      - minor
      - See the array's findings in Section 5.
      - array_weight_plate rows, array_coupling and array_cp_window rows
+
+5. Findings on the block-layout plan
+====================================
+
+The plan's layout section for the comparator, sampling switch, Vcm buffer
+and plate drivers was read against the landed schematics before any of them
+was drawn. The table below lists each finding, with the fix and the run
+that covers it. The drivers are not drawn yet, so B2 and B4 wait for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - 1 fF more clk_bar coupling on di_a than on di_b kicks the input by
+       about 3 mV and moves every mismatch sample alike, so the offset
+       sigma row cannot see it.
+     - serious
+     - The extracted comparator's systematic offset, signed, within
+       +/-0.3 mV at every corner, from a bench whose step was shown
+       converged (same figures at 5 ps and at reltol 1e-4). Each side has
+       its own di and lat buses with one screened crossing.
+     - comparator_systematic_offset row; comparator_cin_match and
+       pair_centroids rows; comparator_offset_band row (30 samples)
+   * - B2
+     - A parameterised driver cannot carry a layout key, so an extracted
+       driver would stop every converter run.
+     - serious
+     - Seven one-line wrappers, sar_plate_driver_64 to _1, listed as cells
+       when the drivers are drawn.
+     - open until the drivers are drawn
+   * - B3
+     - 30 fF on out instead of 12.5 fF changes the held level by 0.001 LSB
+       but takes C_p out of its window at fast, and the switch's locked row
+       cannot see it.
+     - serious
+     - Open-switch capacitance at most 15 fF, and C_p inside its window
+       with the extracted switch, as rows.
+     - switch_open_capacitance and switch_cp_window rows; cp_window_drawn
+       row of the converter with the switch and comparator drawn
+   * - B4
+     - A weight-32 driver with an 8 ns time constant still passes the
+       levels row.
+     - serious
+     - driver_settle on each of the seven extracted drivers as rows.
+     - open until the drivers are drawn
+   * - B5
+     - A dummy finger on a shared signal diffusion stays in the layout
+       netlist but not in the schematic, and LVS fails.
+     - minor
+     - Every dummy sits wholly on its own net (tail in the comparator and
+       the OTA pair, vssa in the divider), so LVS drops it and none stands
+       in the schematic.
+     - LVS of the comparator and the buffer
+   * - b1
+     - The extraction writes one instance a finger; ten fingers sharing
+       one draw would give about 6.6 mV of offset sigma.
+     - minor
+     - A test counts the input-pair instances of the extracted comparator
+       and refuses m=, and the extracted sigma is held to 1.35 to 2.85 mV.
+     - test of the extracted comparator; comparator_offset_band row
+   * - b2
+     - The buffer's phase margin is far from its limit, so the locked row
+       cannot catch a poor drawing.
+     - minor
+     - vcm accuracy, start-up and power-down current against the schematic
+       as rows.
+     - vcm_accuracy, vcm_start and vcm_powerdown_match rows
+   * - b3
+     - Magic's MIM double count adds about 5 percent to the buffer's
+       decoupling.
+     - minor
+     - Measured on one unit (55 fF a vcm unit, 49 fF on the tap capacitor,
+       4.4 percent) and stated beside the start-up row.
+     - vcm_start row
+   * - A1
+     - Without trims the array's weight errors reached 2.1 fF on plate 3
+       and 1.45 fF on plate 2, because the quadrant lines and the axis
+       column held only plates 6, 4, 2 and 0 and those units carried
+       0.6 to 0.7 fF less wiring.
+     - serious
+     - No trims. Every unit gets the same surroundings by construction: a
+       dummy row between the quadrants, a strap over its own half of every
+       row gap, a guard on the capm side of its top plate, metal1 under its
+       half of every gap, and metal2 lines of its own bottom plate beside
+       its tracks. The dummies grow from 70 to 88.
+     - array_weight_plate rows (largest 0.24 fF, plate 0), array_coupling,
+       array_cp_window, array_centroids (88 dummies counted)
+   * - A2
+     - The logic scripts exited 0 for any failure count, the
+       Nyquist-bin and two-spur SFDR cases were untested, and make deps
+       failed where python3 refuses user installs.
+     - minor
+     - Both logic scripts exit non-zero on a failure; tests of a tone and a
+       Nyquist spur (36.99 dB) and of two unequal spurs in both orders;
+       the Python packages go into build/venv where the interpreter is
+       externally managed.
+     - logic rows; measurement tests; make deps on the system interpreter
