@@ -66,8 +66,9 @@ to model_parameters.txt in its run folder. The table lists the sources.
    * - TAU0 to TAU6, APERTURE0 to APERTURE2, INJECTION_P0, INJECTION_N0,
        INJECTION1 to INJECTION4
      - model/sampling.spice: the analog core with 1 kohm sources tracks a
-       875 kHz sine for half a period, then opens its switches 19 times in
-       one period, as the logic's output bridge drives sample
+       875 kHz sine of 1.05 full scale for half a period, then opens its
+       switches 19 times in one period, as the logic's output bridge drives
+       sample; the span covers the code-density ramp's 1.025 full scales
    * - DELAY
      - model/logic_delay.spice: the control library and its bridges alone,
        clock edge to sample pin
@@ -114,6 +115,19 @@ The block runs give the following figures, which the benches print.
 The fast column comes from run build/signoff/model.levels.fast and the other
 columns from the model_sine runs of Section 4.
 
+The aperture is negative because the bottom plates move while the top
+plates track. The input current through the array flows on through the
+drivers' vcm switches, so each bottom plate sits off vcm in proportion to the
+input slope (7.8 mV at 4.5 V/us at slow, about 150 ohm behind 11.7 pF). When
+the sampling switches open, the current stops, the bottom plates return to
+vcm within a few ns, and they carry the floating top plates with them, by
+the slope times about 1.8 ns. A run of the sampling deck at slow that saved
+the bottom plates and vcm gave an aperture of -1.46 ns from the holds read
+3 ns after the edge (-1.48 and -1.49 ns read at 8 and 15 ns), and +0.37 ns,
+the switch's own delay, once the bottom plates' return was taken out of
+each hold step, with the fit residual falling from 0.25 to 0.07 mV. The
+step is linear in the slope, so the model keeps it in its aperture term.
+
 The model leaves the reference ideal. The bench's 100 ohm carries the
 divider's idle current and, at most, one whole side's charge each
 conversion, which moves full scale by 0.09 LSB at slow. The charge that the
@@ -142,9 +156,12 @@ them.
    * - levels
      - the transistor levels deck at the corner, its figures as before, then
        block runs and the model on the same input (the deck's source,
-       rebuilt as a PWL through its corners), and model_difference_lsb;
-       a mismatch sample runs the deck alone, because each block run would
-       draw its own mismatch rather than that of the converter's devices
+       rebuilt as a PWL through its corners), model_difference_lsb, and
+       model_residual_difference_lsb, the worst difference between the
+       model's and the transistors' residual before the LSB decision, each
+       taken against an ideal array for its own code; a mismatch sample
+       runs the deck alone, because each block run would draw its own
+       mismatch rather than that of the converter's devices
    * - model_compare
      - the transistor sine deck at the corner, then block runs and the model
        on the same sine, code by code; used by no row, run at every corner by
