@@ -13,7 +13,10 @@ after power-down is released lands within 1 LSB of the settled code.
 
 ## 1. Block diagram
 
-The macro contains five analog blocks and the control logic.
+The macro contains five analog blocks and the control logic. Four of the
+blocks are drawn, each by one short Magic Tcl script from the kit's device
+generators, and every converter bench simulates their extractions; the plate
+drivers are still schematic.
 
 ```
  vinp --[sample switch]--+-- top_p ----------------+
@@ -31,29 +34,63 @@ The table lists the blocks and the files that hold them.
 
 | Block | File | Content |
 |---|---|---|
-| sar_sample_switch | spice/sar_sample_switch.spice | low-Vt transmission gate with its own sample_b inverter |
-| sar_cdac | spice/sar_cdac.spice, layout/sar_cdac.tcl | 2 x 127 units of 6 x 6 um cap_mim_m3_1 and 70 dummies in common centroid, no termination; netlist written by tools/gen_cdac.py, layout drawn by the Magic script |
+| sar_sample_switch | spice/sar_sample_switch.spice, layout/sar_sample_switch.tcl | low-Vt transmission gate with its own sample_b inverter; drawn with the NMOS as four and the PMOS as eight 2 um fingers, out on the shared inner strips |
+| sar_cdac | spice/sar_cdac.spice, layout/sar_cdac.tcl | 2 x 127 units of 6 x 6 um cap_mim_m3_1 and 88 dummies in common centroid, no termination; netlist written by tools/gen_cdac.py |
 | sar_plate_driver | spice/sar_plate_driver.spice | vref PMOS, vssa NMOS and vcm transmission gate with break-before-make; both controls high decode to vcm |
-| sar_comparator | spice/sar_comparator.spice | double-tail latch with PMOS input pair and an output SR latch |
-| sar_vcm_buffer | spice/sar_vcm_buffer.spice | res_high_po divider, ibias mirrors with wake boost, 5T PMOS-input OTA, 5 pF MIM |
-| sar_adc8_core | spice/sar_adc8_core.spice | the blocks, transistor buffers for sample and the comparator clock, 20 pF of vref MIM decoupling, and wire estimates outside the array |
+| sar_comparator | spice/sar_comparator.spice, layout/sar_comparator.tcl | double-tail latch with PMOS input pair and an output SR latch; drawn mirror-symmetric, input pair of 8 fingers a device in two rows |
+| sar_vcm_buffer | spice/sar_vcm_buffer.spice, layout/sar_vcm_buffer.tcl | res_high_po divider, ibias mirrors with wake boost, 5T PMOS-input OTA, 5 pF MIM |
+| sar_adc8_core | spice/sar_adc8_core.spice | the blocks, transistor buffers for sample and the comparator clock, 20 pF of vref MIM decoupling, and wire estimates between the blocks |
 | sar_adc8 | spice/sar_adc8.spice | the core and the control logic (rtl/) as a Verilator d_cosim instance |
 
-The array is 185.6 x 149.7 um. Its 16 x 16 grid of plate units and two spares
-sits inside a one-unit dummy ring at a pitch of 9.0 x 7.54 um. Each plate takes
+The array is 185.6 x 157.2 um. Its grid of 16 columns and 17 rows sits inside
+a one-unit dummy ring at a pitch of 9.0 x 7.54 um. The middle row is a row of
+dummies between the top_p and top_n quadrants and holds plates p0 and n0 at
+the axis, with four spare dummies above and below them. Each plate takes
 groups of units mirrored about the vertical axis between top_p and top_n, so
-every plate but plate 0 is centred exactly and plate 0 lies half a pitch off.
-The picture shows the layout as the script builds it (`make layout-picture`,
-metal1 not drawn).
+every plate but plate 0 is centred exactly and plate 0 lies 0.46 pitch off.
+Every unit is drawn with the same surroundings, all tied to its own bottom
+plate: a metal4 strap over its half of each row gap, a metal4 guard on the
+capm side of its top plate, metal1 under its half of every gap, and metal2
+lines beside the tracks under it. No geometry is fitted to the extractor's
+figures. The 88 dummies (70 in the ring, 14 in the middle row and 4 spares)
+have both plates on vssa. LVS drops them and compares the 14 plates, with
+parallel units merged, and the 18 ports. The picture shows the layout as the
+script builds it (`make layout-picture`, metal1 not drawn).
 
 ![Drawn capacitor array](doc/sar_cdac_layout.png)
 
 Magic places the MIM layer out of its metal order and counts the metal4 over
 each unit once more beside the device (c0, 3.65 fF for one unit extracted
 alone). The extracted netlist is simulated as it is, so every unit carries
-that double count. Inside the array a unit also carries 1.4 fF more wiring to
+that double count. Inside the array a unit also carries 1.8 fF more wiring to
 its own bottom plate, which scales every weight alike. Weight errors are
 therefore taken against the array's own mean unit.
+
+The comparator is 27.4 x 50.65 um and mirror-symmetric about a vertical axis
+that carries the clock buffer and the tails. The input pair is two rows of
+8 fingers a device (6.88 / 0.2 um), ABBA over BAAB in one n-well, each row
+ending on the tail with a dummy wholly on it. The pull-ups and both
+cross-coupled pairs are common-centroid quads, and each side carries its own
+lat and di buses, which cross once in a screened block.
+
+![Drawn comparator](doc/sar_comparator_layout.png)
+
+The sampling switch is 81.4 um2: the sample_b inverter beside the gate's
+PMOS in one n-well, then the NMOS. Each source and drain strip reaches metal1
+only over the part next to its own track, which keeps in and out metal apart.
+The same cell serves both sides.
+
+![Drawn sampling switch](doc/sar_sample_switch_layout.png)
+
+The Vcm buffer is 129.7 x 56.0 um. Its divider is sixteen res_high_po strips
+with the upper and lower segments alternating and a dummy strip on vssa at
+each end. The input pair is one ABBA row of 10 um fingers in its own well on
+tail, with its dummies wholly on tail, and the load is an ABBA pair of 1 um
+fingers. The tail and bias units each stand in one row with their diodes at
+the centre. Magic counts the metal4 over each MIM once more, 55 fF on a vcm
+unit and 49 fF on the tap capacitor (4.4 percent).
+
+![Drawn Vcm buffer](doc/sar_vcm_buffer_layout.png)
 
 ## 2. Results
 
