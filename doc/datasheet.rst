@@ -55,7 +55,7 @@ The blocks are listed below.
      - Low-Vt transmission gate (8/0.15 NMOS, 16/0.35 PMOS) with its own
        sample_b inverter, one a side
    * - Capacitor array
-     - 2 x 127 units of 6 x 6 um cap_mim_m3_1 and 70 dummies in common
+     - 2 x 127 units of 6 x 6 um cap_mim_m3_1 and 88 dummies in common
        centroid, no termination
    * - Plate drivers
      - vref PMOS, vssa NMOS and vcm transmission gate with break-before-make,
@@ -272,18 +272,23 @@ Each figure names the view it was simulated on, from the list below.
      - Netlist
    * - schematic
      - Transistor schematics with junction areas and estimated wire loads
-   * - schematic blocks, extracted array
-     - Schematics of the switch, drivers, comparator and buffer with the
-       extracted capacitor array (capacitance only). In converter runs the
-       control logic is co-simulated in ngspice.
+   * - drawn
+     - The sampling switch, capacitor array, comparator and Vcm buffer as
+       drawn, each extracted for capacitance only, and the plate drivers as
+       schematics with junction areas; the wires between blocks keep their
+       estimates. In converter runs the control logic is co-simulated in
+       ngspice.
    * - extracted array
-     - The drawn capacitor array, extracted for capacitance only
-   * - drawn array
-     - The unit placement read from the built array layout
+     - The drawn capacitor array, extracted for capacitance only, with the
+       other blocks as schematics
+   * - extracted comparator, switch, buffer
+     - That drawn block, extracted for capacitance only, in its own
+       configuration, with its neighbours as schematics
+   * - drawn array, drawn comparator
+     - The placement read from the built layout
    * - model
      - The real-number model of Section 6, with its parameters taken from
-       block runs of the schematic blocks and the extracted array at the
-       same corner
+       block runs of the drawn view at the same corner
    * - RTL, routed netlist
      - The control logic in Icarus, and as placed and routed on sky130hd
 
@@ -296,18 +301,18 @@ Each figure also names its run, from the list below.
    * - Run
      - What was run
    * - CI
-     - The CI run of 2026-12-25 (sign-off of commit d6fa7fb): ``.ci/run`` on
-       a clean clone, which passed the tests and ran ``signoff run`` on both
-       configurations, each ending in SIGNOFF PASS
+     - The CI run of 2026-12-25 (sign-off of commit 840251e): ``.ci/run`` on
+       a clean clone with an empty HOME, which passed the tests and ran
+       ``signoff run`` on all five configurations, each ending in SIGNOFF
+       PASS
    * - MODEL
      - ``signoff sim`` of the model_sine testbench at typical and fast on
-       2026-12-25 at commit f0e9cb1 (``--samples 0 -j 1``), outside CI
+       2026-12-25 at commit 840251e (``--samples 0``), outside CI
    * - COMPARE
-     - ``make model-compare`` on 2026-12-25 at commit f0e9cb1, which ran the
+     - ``make model-compare`` on 2026-12-25 at commit 840251e, which ran the
        model_compare testbench at typical, slow and fast, outside CI
 
-Commit f0e9cb1 differs from d6fa7fb only in the script, tests and make target
-that draw the curves of Section 7. CI runs the model_sine testbench at slow
+CI runs the model_sine testbench at slow
 alone, so the model's spectrum and code-density figures at typical and fast
 come from MODEL. No transistor record was long enough for SNDR, INL or DNL,
 so those figures come from the model only.
@@ -334,49 +339,43 @@ of 8192 conversions across 1.025 full scales.
      - Unit
      - View
      - Run
-   * - Worst code error of 12 DC levels (codes 10 to 245)
-     - 0 (typical, slow)
-     - 0
-     - 1 (fast)
+   * - Worst code error of 12 DC levels (codes 10 to 245, each a quarter
+       LSB above or below the transition into its code)
+     - 0 (slow)
+     - 1
+     - 1 (typical, fast)
      - LSB
-     - schematic blocks, extracted array
+     - drawn
      - CI
    * - Residual before the LSB decision against an ideal array, worst of 12
        levels
-     - 0.11 (slow)
-     - 0.28
-     - 0.54 (fast)
+     - 0.24 (slow)
+     - 0.45
+     - 0.72 (fast)
      - LSB
-     - schematic blocks, extracted array
+     - drawn
      - CI
    * - Worst code error of 12 DC levels with device and unit-capacitor
        mismatch, 6 samples at typical
-     - 0
+     - 1
      -
      - 1
      - LSB
-     - schematic blocks, extracted array
-     - CI
-   * - Residual before the LSB decision with mismatch, 6 samples at typical
-     - 0.28
-     -
-     - 0.29
-     - LSB
-     - schematic blocks, extracted array
+     - drawn
      - CI
    * - Worst residual of the 16-sample sine against a fitted sine
-     - 0.29 (typical)
+     - 0.25 (slow)
      - 0.29
-     - 0.61 (slow)
+     - 0.49 (fast)
      - LSB
-     - schematic blocks, extracted array
+     - drawn
      - CI
    * - Worst error of the same sine against the applied input
-     - 0.31 (typical)
+     - 0.24 (slow)
      - 0.31
-     - 0.54 (slow)
+     - 0.51 (fast)
      - LSB
-     - schematic blocks, extracted array
+     - drawn
      - CI
    * - Code error of a mid-scale level converted after +1.25 V and -1.25 V
        (which read 255 and 0)
@@ -384,40 +383,40 @@ of 8192 conversions across 1.025 full scales.
      - 0
      - 0
      - LSB
-     - schematic blocks, extracted array
+     - drawn
      - CI
    * - SNDR of the 4096-sample sine
-     - 46.45 (slow)
-     - 48.85
-     - 49.40 (fast)
+     - 46.07 (slow)
+     - 48.70
+     - 49.53 (fast)
      - dB
      - model
      - CI (slow), MODEL
    * - SFDR, same record
-     - 51.3 (slow)
-     - 59.3
-     - 67.5 (fast)
+     - 50.0 (slow)
+     - 57.7
+     - 67.6 (fast)
      - dB
      - model
      - CI (slow), MODEL
    * - ENOB, same record
-     - 7.42 (slow)
-     - 7.82
-     - 7.91 (fast)
+     - 7.36 (slow)
+     - 7.80
+     - 7.94 (fast)
      - bit
      - model
      - CI (slow), MODEL
    * - INL, worst, code density of the ramp, end-point line
-     - 0.059 (fast)
-     - 0.060
-     - 0.120 (slow)
+     - 0.062 (fast)
+     - 0.064
+     - 0.121 (slow)
      - LSB
      - model
      - CI (slow), MODEL
    * - DNL, worst, same record
-     - 0.067 (fast)
-     - 0.069
-     - 0.071 (slow)
+     - 0.059 (slow)
+     - 0.068
+     - 0.068 (typical)
      - LSB
      - model
      - CI (slow), MODEL
@@ -433,21 +432,30 @@ of 8192 conversions across 1.025 full scales.
      - 0
      - 0
      - LSB
-     - model, schematic blocks, extracted array
+     - model, drawn
+     - CI
+   * - Model residual before the LSB decision against the transistors,
+       worst of the 12 DC levels
+     - 0.045 (fast)
+     - 0.045
+     - 0.097 (slow)
+     - LSB
+     - model, drawn
      - CI
    * - Model code against transistor code at each of the 16 sine samples,
        worst
-     - 0 (typical)
      - 0
-     - 1 (slow, fast)
+     - 0
+     - 0
      - LSB
-     - model, schematic blocks, extracted array
+     - model, drawn
      - COMPARE
 
-The gain error at fast takes about 0.5 LSB at +/-1.10 V. C_p above the mean
-unit accounts for about 0.13 LSB of it, and most of the rest is the sampling
-switch's channel charge. It moves the two outer levels by one code at fast,
-and the model reads the same two codes.
+The gain error takes 0.45 LSB at typical and 0.72 LSB at fast at -1.10 V.
+With the comparator and switch drawn, C_p is 93 fF at fast against a mean
+unit of 71 fF, and the sampling switch's channel charge adds to it. The
+level a quarter LSB above code 10 reads 9 at typical and fast, and the model
+reads the same code.
 
 5.4 Power and wake-up
 ---------------------
@@ -473,11 +481,11 @@ four clock periods.
      - View
      - Run
    * - Analog power at 1 MS/s, 16-sample sine, vdda and vref
-     - 28.1 (slow)
-     - 32.2
-     - 39.1 (fast)
+     - 30.2 (slow)
+     - 34.9
+     - 43.1 (fast)
      - uW
-     - schematic blocks, extracted array
+     - drawn
      - CI
    * - Power-down current, vdda and vref, fast, average over the last 2 us
        of an 8 us run
@@ -485,7 +493,7 @@ four clock periods.
      -
      - 0.53
      - uA
-     - schematic blocks, extracted array
+     - drawn
      - CI
    * - First conversion after release against the settled code, slow, 0 C
        and 105 C
@@ -493,36 +501,37 @@ four clock periods.
      -
      - 0
      - LSB
-     - schematic blocks, extracted array
+     - drawn
      - CI
    * - Same, wake_reset testbench
      -
      -
      - 0
      - LSB
-     - schematic blocks, extracted array
+     - drawn
      - CI
    * - Top-plate voltage at the first comparison after wake against the
        fourth conversion, slow, both testbenches, 0 C and 105 C
      -
      -
-     - 0.002
+     - 0.003
      - LSB
-     - schematic blocks, extracted array
+     - drawn
      - CI
    * - vcm at the first sampling edge after wake, slow
      - 0.601 (105 C)
      -
      - 0.602 (0 C)
      - V
-     - schematic blocks, extracted array
+     - drawn
      - CI
 
 5.5 Comparator, Vcm buffer, switch and drivers
 ----------------------------------------------
 
-The block figures below come from the block testbenches. A block testbench
-simulates the extracted array wherever the array appears in it.
+The block figures below come from the block testbenches in the converter's
+configuration, where every drawn block is simulated from its extraction,
+and, where named, from the configuration of the drawn block alone.
 
 .. list-table::
    :header-rows: 1
@@ -537,76 +546,91 @@ simulates the extracted array wherever the array appears in it.
      - Run
    * - Comparator offset, sigma over 30 samples at typical
      -
-     - 2.10
+     - 2.33
      -
      - mV
-     - schematic
+     - drawn
+     - CI
+   * - Comparator systematic offset, no mismatch, signed
+     - -0.073 (fast)
+     - -0.044
+     - -0.033 (slow)
+     - mV
+     - extracted comparator
+     - CI
+   * - Comparator input capacitance, inp against inn
+     -
+     - 0.03
+     -
+     - fF
+     - extracted comparator
      - CI
    * - Comparator input-referred noise, .noise estimate
-     - 115 (typical)
-     - 115
-     - 126 (fast)
+     - 103 (typical)
+     - 103
+     - 112 (fast)
      - uV rms
-     - schematic
+     - drawn
      - CI
    * - Comparator decision time, 2.3 mV over 0.45 to 0.75 V of common mode,
-       held through reset
-     - 3.1 (fast)
-     - 4.1
-     - 9.0 (slow)
+       from comp_clk at the logic pin through the core's clock buffer, held
+       through reset
+     - 5.1 (fast)
+     - 6.1
+     - 12.0 (slow)
      - ns
-     - schematic
+     - drawn
      - CI
    * - Earliest comparator output move after the comp_clk edge that captures
        it, at the logic pin
-     - 33.2 (fast)
-     - 33.4
-     - 34.1 (slow)
+     - 34.1 (fast)
+     - 34.4
+     - 35.6 (slow)
      - ns
-     - schematic
+     - drawn
      - CI
    * - Comparator input capacitance, reset phase (AC)
-     - 30.8 (fast)
-     - 31.3
-     - 32.1 (slow)
+     - 38.8 (fast)
+     - 39.2
+     - 40.0 (slow)
      - fF
-     - schematic
+     - drawn
      - CI
    * - Vcm buffer phase margin, loaded by both arrays through their drivers
      - 94.1 (slow)
      - 94.7
      - 96.3 (fast)
      - deg
-     - schematic blocks, extracted array
+     - drawn
      - CI
    * - Sampling switch on-resistance at 0.6 V
-     - 135 (fast)
-     - 153
-     - 251 (slow)
+     - 131 (fast)
+     - 161
+     - 292 (slow)
      - ohm
-     - schematic blocks, extracted array
+     - drawn
      - CI
    * - Sampling switch on-resistance variation over 0.05 to 1.15 V
-     - 149 (fast)
-     - 381
-     - 1008 (slow)
+     - 156 (fast)
+     - 437
+     - 1198 (slow)
      - ohm
-     - schematic blocks, extracted array
+     - drawn
      - CI
    * - Sampling switch capacitance, open
-     - 10.8 (fast)
-     - 11.6
-     - 12.5 (slow)
+     - 11.3 (fast)
+     - 11.8
+     - 12.4 (slow)
      - fF
-     - schematic blocks, extracted array
+     - drawn
      - CI
    * - Third harmonic of a tracked 437.5 kHz full-scale sine, differential
        rms
-     - 0.17 (fast)
-     - 0.97
-     - 0.99 (slow)
+     - 0.20 (fast)
+     - 1.17
+     - 0.73 (slow)
      - mV
-     - schematic blocks, extracted array
+     - drawn
      - CI
    * - Plate distance from vcm with both driver controls high
      - 0
@@ -617,14 +641,20 @@ simulates the extracted array wherever the array appears in it.
      - CI
 
 The control's timing constraints take 32 ns as the minimum input delay of
-the comparator outputs, below the earliest output move in the table.
+the comparator outputs, below the earliest output move in the table, and
+20 ns from comp_clk at the logic pin as their maximum. The switch's
+on-resistance rose by about 16 percent when it was drawn, because the
+models bin a 2 um finger apart from an 8 um device. In the vcm buffer's own
+configuration the settled vcm lies +4.4 to +5.4 mV from vref / 2, vcm is
+within 1.4 mV of 0.6 V 2 us after release at slow, and the power-down
+current of the drawn buffer differs from the schematic's by 0.00002 uA.
 
 5.6 Capacitor array
 -------------------
 
 The array figures come from its extraction. The unit device capacitance is
 the kit's model of one 6 x 6 um unit, and the mean unit is taken inside the
-array, where each unit carries 1.4 fF more wiring. Magic counts the metal4
+array, where each unit carries 1.8 fF more wiring. Magic counts the metal4
 over each unit once more beside the device (c0), so every extracted unit
 carries that double count.
 
@@ -647,9 +677,9 @@ carries that double count.
      - extracted array
      - CI
    * - Mean unit of the array
-     - 70.3 (fast)
-     - 80.7
-     - 92.0 (slow)
+     - 70.7 (fast)
+     - 81.1
+     - 92.4 (slow)
      - fF
      - extracted array
      - CI
@@ -660,58 +690,67 @@ carries that double count.
      - fF
      - extracted array
      - CI
-   * - C_p of top_p (array, comparator, open switch, 15 fF wire estimate)
-     - 80.0 (fast)
-     - 81.3
-     - 83.0 (slow)
+   * - C_p of top_p (array, comparator in reset, open switch, 15 fF wire
+       estimate)
+     - 93.4 (fast)
+     - 94.4
+     - 95.7 (slow)
      - fF
-     - extracted array
+     - drawn
      - CI
-   * - Margin of C_p inside C_u,eff +/- 0.4 C_u
-     - 16.1 (fast)
-     - 29.4
-     - 29.4 (typical)
+   * - Margin of C_p inside the mean unit +/- 0.4 C_u
+     - 3.5 (fast)
+     - 17.0
+     - 31.5 (slow)
+     - fF
+     - drawn
+     - CI
+   * - Same margin with the schematic comparator and switch
+     - 11.9 (fast)
+     - 25.2
+     - 28.2 (slow)
      - fF
      - extracted array
      - CI
    * - top_p to top_n coupling
      -
-     - 1.09
+     - 1.02
      -
      - fF
      - extracted array
      - CI
    * - Summed plate weight errors against the mean unit, worse side
      -
-     - 1.54
+     - 0.70
      -
      - fF
      - extracted array
      - CI
    * - Largest plate weight error against its own budget (plate 0)
      -
-     - 0.43
+     - 0.24
      -
      -
      - extracted array
      - CI
    * - Worst plate centroid from the grid centre (plate 0)
      -
-     - 0.5
+     - 0.46
      -
      - pitch
      - drawn array
      - CI
    * - Worst residual of the array with its schematic neighbours, 12 levels
-     - 0.10 (slow)
-     - 0.28
-     - 0.52 (fast)
+     - 0.14 (slow)
+     - 0.31
+     - 0.56 (fast)
      - LSB
      - extracted array, schematic neighbours
      - CI
 
-The array is 185.6 x 149.7 um. DRC reported no violation and LVS matched 324
-devices and 18 ports in the same run.
+The array is 185.6 x 157.2 um. DRC reported no violation and LVS matched the
+14 plates and 18 ports in the same run; it drops the 88 dummies, which the
+centroid testbench counts.
 
 5.7 Control logic
 -----------------
@@ -734,9 +773,10 @@ corners with a 5 % derate. Its results are listed below.
      -
      - RTL
      - CI
-   * - Failures of the self-checking testbench around the model (209 codes,
+   * - Failures of the self-checking testbench around the model (241 codes,
        pd at every cycle position with the clock running and stopped, reset
-       in mid-conversion, wake timing)
+       in mid-conversion, wake timing, sampling, comparator and plate edges,
+       each decision flipped and left unresolved at its capturing edge)
      - 0
      -
      - RTL, model
@@ -746,13 +786,13 @@ corners with a 5 % derate. Its results are listed below.
      -
      - routed netlist
      - CI
-   * - Worst setup or hold slack, slow Liberty corner
-     - 0.647
+   * - Worst setup or hold slack, slow Liberty corner (ss_n40C_1v60)
+     - 0.106
      - ns
      - routed netlist
      - CI
-   * - Worst setup or hold slack, fast Liberty corner
-     - 0.204
+   * - Worst setup or hold slack, fast Liberty corner (ff_100C_1v95)
+     - 0.102
      - ns
      - routed netlist
      - CI
@@ -780,11 +820,11 @@ of that document lists the parameters, their block runs and their values at
 each corner. The logic testbench runs the model on its defaults instead.
 
 The model reproduced the transistor codes at the 12 DC levels exactly at
-every corner (Section 5.3). On the 16 samples of the sine testbench it
-matched the transistors at typical, and read one code nearer mid-scale in 2
-samples at slow (the two peaks, +/-1.13 V) and 4 at fast (+/-1.01 V and
-+/-0.74 V), as Section 7.3 shows. The model's SNDR at slow, 46.45 dB, meets the
-specification's 44 dB and its stretch target of 46 dB.
+every corner, and its residual before the LSB decision lay within 0.1 LSB of
+the transistors' (Section 5.3). On the 16 samples of the sine testbench it
+matched the transistors in every code at every corner, as Section 7.3 shows.
+The model's SNDR at slow, 46.07 dB, meets the specification's 44 dB and its
+stretch target of 46 dB by 0.07 dB.
 
 7. Typical characteristics
 ==========================
@@ -800,7 +840,7 @@ testbenches printed in the same run.
 
 The figure shows the spectrum of the model's 4096 samples of a coherent
 437.3 kHz sine (1791 periods) at -0.5 dBFS, at slow, 1.62 V and 0 C, without
-a window (view model; run CI). SNDR is 46.45 dB, SFDR 51.3 dB and ENOB 7.42
+a window (view model; run CI). SNDR is 46.07 dB, SFDR 50.0 dB and ENOB 7.36
 bit. The largest spur is the fifth harmonic of the tracking switch, which
 aliases to 187 kHz.
 
@@ -813,7 +853,7 @@ aliases to 187 kHz.
 The figure shows DNL and INL from the code density of the model's ramp of
 8192 conversions across 1.025 full scales, about 31 conversions a code, at
 slow, 1.62 V and 0 C (view model; run CI). INL is taken against the
-end-point line. The worst INL is 0.12 LSB and the worst DNL 0.07 LSB, and
+end-point line. The worst INL is 0.12 LSB and the worst DNL 0.06 LSB, and
 no code is missing.
 
 .. image:: datasheet_linearity.png
@@ -824,9 +864,8 @@ no code is missing.
 
 The figure sets the model's codes against those of the transistors for the
 16 samples of the 437.5 kHz sine at -0.5 dBFS, at typical, slow and fast
-(views model and schematic blocks with the extracted array; run COMPARE).
-The model matches every code at typical, differs by one code in 2 samples at
-slow and in 4 at fast, and never by more.
+(views model and drawn; run COMPARE). The model matches every code at every
+corner.
 
 .. image:: datasheet_agreement.png
    :width: 640
@@ -835,13 +874,12 @@ slow and in 4 at fast, and never by more.
 -----------
 
 The figure shows vcm and the first four codes after pd falls, at slow,
-1.62 V and 0 C, for an input at the centre of code 240 (view schematic
-blocks, extracted array; run CI). The run starts with vcm at 0 V, as after a
-long sleep. When the control first closes the sampling switches, 64 ns into
-the run, the top plates move from their initial levels to the inputs and
-pull vcm to -0.19 V. This step comes from the testbench's initial state, because
+1.62 V and 0 C, for an input at the centre of code 240 (view drawn; run
+CI). The run starts with vcm at 0 V, as after a long sleep. When the control
+first closes the sampling switches, 64 ns into the run, the top plates move
+from their initial levels to the inputs and pull vcm to -0.39 V. This step comes from the testbench's initial state, because
 in a long sleep the top plates already track the inputs. vcm has recovered
-to -0.06 V when pd falls, 1.34 us into the run and 7.5 ns before a rising
+to -0.13 V when pd falls, 1.34 us into the run and 7.5 ns before a rising
 clock edge. It reads 0.602 V at the first sampling edge, 2.42 us after the
 release, and the four codes are 240.
 
@@ -852,11 +890,11 @@ release, and the four codes are 240.
 ----------------------
 
 The figure shows the vdda and vref current through power-down entry at fast,
-1.98 V and 105 C, with +1.0 V differential at the input (view schematic
-blocks, extracted array; run CI). pd rises 2.54 us into the run, and clk
+1.98 V and 105 C, with +1.0 V differential at the input (view drawn; run
+CI). pd rises 2.54 us into the run, and clk
 stops after the four rising edges that the sequence needs. The current
 averaged over the last 2 us of the 8 us run is 0.528 uA, nearly all of it
-from vdda, and vcm ends at 4.3 mV.
+from vdda, and vcm ends at 4.9 mV.
 
 .. image:: datasheet_powerdown.png
    :width: 640
@@ -864,14 +902,41 @@ from vdda, and vcm ends at 4.3 mV.
 8. Layout
 =========
 
-The array is 185.6 x 149.7 um. Its 16 x 16 grid of plate units and two spares
-is placed inside a one-unit dummy ring at a pitch of 9.0 x 7.54 um. Each plate
+Four blocks are drawn, each by one Magic Tcl script from the kit's device
+generators, and every picture below is drawn from the built layout by
+``make layout-picture`` (view drawn; the scripts of commit 840251e).
+
+The array is 185.6 x 157.2 um. Its grid of 16 columns and 17 rows is placed
+inside a one-unit dummy ring at a pitch of 9.0 x 7.54 um. The middle row is a
+row of dummies between the top_p and top_n quadrants and holds plates p0 and
+n0 at the axis, with four spare dummies above and below them. Each plate
 takes groups of units mirrored about the vertical axis between top_p and
-top_n, so every plate but plate 0 is centred exactly and plate 0 lies half a
-pitch off. The picture shows the layout as the Magic script builds it
-(``make layout-picture``, metal1 not drawn, view drawn array). It was
-committed with the array's script at commit a9fc05e, and neither the script
-nor the netlist generator has changed since, so it shows the array of run CI.
+top_n, so every plate but plate 0 is centred exactly and plate 0 lies 0.46
+pitch off. Every unit has the same surroundings, all tied to its own bottom
+plate: a metal4 strap over its half of each row gap, a metal4 guard on the
+capm side of its top plate, metal1 under its half of every gap, and metal2
+lines beside the tracks under it (metal1 is not drawn in the picture).
 
 .. image:: sar_cdac_layout.png
+   :width: 640
+
+The comparator is 27.4 x 50.65 um and mirror-symmetric about a vertical axis
+that carries the clock buffer and the tails. Its input pair is two rows of 8
+fingers a device, ABBA over BAAB in one n-well, and the pull-ups and both
+cross-coupled pairs are common-centroid quads.
+
+.. image:: sar_comparator_layout.png
+   :width: 480
+
+The sampling switch is 81.4 um2, with the NMOS as four and the PMOS as eight
+2 um fingers and out on the shared inner strips.
+
+.. image:: sar_sample_switch_layout.png
+   :width: 480
+
+The Vcm buffer is 129.7 x 56.0 um: the divider as sixteen res_high_po strips
+with a dummy on vssa at each end, the OTA pair as one ABBA row in its own well
+on tail, the tail and bias rows, and the MIM capacitors beside the OTA.
+
+.. image:: sar_vcm_buffer_layout.png
    :width: 640

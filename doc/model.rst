@@ -84,36 +84,37 @@ The block runs give the following figures, which the benches print.
      - slow
      - fast
    * - mean unit of the array (fF)
-     - 80.72
-     - 92.04
-     - 70.33
+     - 81.12
+     - 92.44
+     - 70.73
    * - C_p of top_p, with the partner plates' share (fF)
-     - 80.68
-     - 82.39
-     - 79.38
+     - 93.77
+     - 95.11
+     - 92.79
    * - comparator offset, no mismatch (mV)
+     - -0.042
      - 0.008
-     - 0.008
-     - 0.008
+     - -0.092
    * - comparator noise, .noise estimate (uV rms)
-     - 115.5
-     - 120.3
-     - 125.9
+     - 102.6
+     - 106.0
+     - 112.1
    * - tracking time constant at vcm (ns)
-     - 11.97
-     - 14.54
-     - 10.29
+     - 12.10
+     - 15.40
+     - 10.33
    * - aperture at vcm, behind the sample pin (ns)
-     - -0.43
-     - -1.47
-     - -0.26
+     - -0.41
+     - -1.45
+     - -0.24
    * - logic delay, clock edge to sample pin (ns)
      - 1.18
      - 1.18
      - 1.18
 
-The fast column comes from run build/signoff/model.levels.fast and the other
-columns from the model_sine runs of Section 4.
+Every column comes from the levels bench of the CI run of commit 840251e
+(drawn view: the switch, array, comparator and buffer extracted, the plate
+drivers schematic).
 
 The aperture is negative because the bottom plates move while the top
 plates track. The input current through the array flows on through the
@@ -121,8 +122,9 @@ drivers' vcm switches, so each bottom plate sits off vcm in proportion to the
 input slope (7.8 mV at 4.5 V/us at slow, about 150 ohm behind 11.7 pF). When
 the sampling switches open, the current stops, the bottom plates return to
 vcm within a few ns, and they carry the floating top plates with them, by
-the slope times about 1.8 ns. A run of the sampling deck at slow that saved
-the bottom plates and vcm gave an aperture of -1.46 ns from the holds read
+the slope times about 1.8 ns. A scratch run of the sampling deck at slow
+that saved the bottom plates and vcm (commit a103d52, schematic blocks with
+the extracted array, not kept as a bench) gave an aperture of -1.46 ns from the holds read
 3 ns after the edge (-1.48 and -1.49 ns read at 8 and 15 ns), and +0.37 ns,
 the switch's own delay, once the bottom plates' return was taken out of
 each hold step, with the fit residual falling from 0.25 to 0.07 mV. The
@@ -171,44 +173,48 @@ them.
 4. Results
 ==========
 
-The model's figures at slow come from run build/signoff/model.model_sine.slow.final
-and those at typical from build/signoff/model.model_sine.typical (model view,
-parameters from schematic blocks with the extracted array).
+The model's figures at slow come from the model_sine bench of the CI run of
+commit 840251e, and those at typical and fast from ``signoff sim`` of the
+same bench at that commit (model view, parameters from the drawn view).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 15 15 15 15
 
    * - Figure
      - typical
      - slow
+     - fast
      - limit at slow
    * - SNDR (dB)
-     - 48.85
-     - 46.45
+     - 48.70
+     - 46.07
+     - 49.53
      - at least 44, stretch 46
    * - SFDR (dB)
-     - 59.3
-     - 51.3
+     - 57.7
+     - 50.0
+     - 67.6
      -
    * - ENOB (bit)
-     - 7.82
-     - 7.42
+     - 7.80
+     - 7.36
+     - 7.94
      -
    * - INL (LSB)
-     - 0.06
-     - 0.12
+     - 0.064
+     - 0.121
+     - 0.062
      - stretch at most 0.7
    * - DNL (LSB)
-     - 0.07
-     - 0.07
+     - 0.068
+     - 0.059
+     - 0.066
      -
 
-At slow the fifth harmonic of the tracking switch sets the SFDR. The levels
-bench gave the transistor codes exactly at every corner (runs
-build/signoff/model.levels.typical, model.levels.slow and model.levels.fast),
-the two outer levels at fast included, which both read one code outward. On
-the sine deck's 16 conversions the model matched the transistors at typical
-and differed by one code in 2 conversions at slow (the two peaks, +/-1.13 V)
-and in 4 at fast (+/-1.01 V and +/-0.74 V, where the model reads one code
-nearer mid-scale), in runs build/signoff/model.model_compare.CORNER.
+At slow the fifth harmonic of the tracking switch sets the SFDR. In the same
+CI run the levels bench gave the transistor codes exactly at every corner,
+and the model's residual before the LSB decision lay within 0.045 LSB of the
+transistors' at typical and fast and within 0.097 LSB at slow. On the sine
+deck's 16 conversions the model matched the transistors in every code at
+typical, slow and fast (``make model-compare`` at commit 840251e).

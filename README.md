@@ -94,75 +94,100 @@ unit and 49 fF on the tap capacitor (4.4 percent).
 
 ## 2. Results
 
-The converter figures come from the transistor schematics of the switch,
-drivers, comparator and buffer with junction areas and estimated wire loads,
-and from the extracted array (capacitance only). The block figures come from
-the schematics alone except where the array appears in the bench, and the
-array figures from the extracted array. Model figures come from the
-real-number model of the converter with its parameters taken, at the same
-corner, from block runs of those views. Every figure below comes from one run
-of `.ci/run` on a clean clone of commit d6fa7fb on 2026-12-25 (`signoff run`
-on both configurations, both SIGNOFF PASS), unless another run is named. The
-converter benches run at reltol 1e-4, at which each of them gives the same
-codes at slow as at 1e-5 (`make convergence`, table in 2.3). No mismatch was
-applied except where a sample count is given.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit
+840251e on 2026-12-25, with an empty HOME (`signoff run` on all five
+configurations, each SIGNOFF PASS, 18 min 17 s on 8 cores), unless another
+run is named. The commits after it change documents and pictures only.
+Converter figures come from the drawn switch, array, comparator and buffer,
+each extracted for capacitance only, and from the schematic plate drivers
+with junction areas; the wires between blocks keep their estimates. This
+view is written "drawn" below. Block figures come from the configuration of
+the drawn block, with its neighbours as stated there. Model figures come from
+the real-number model with its parameters taken, at the same corner, from
+block runs of the drawn view. The converter benches run at reltol 1e-4, at
+which each of them gives the same codes at slow as at 1e-5 (Section 2.3). No
+mismatch was applied except where a sample count is given.
 
 ### 2.1 Rows of the specification
 
-The rows of the specification are judged as follows.
+The rows of the specification are judged as follows. Each of the 12 levels
+sits a quarter LSB above or below the transition into its code.
 
 | Row | Limit | Result | Corner | View | Bench |
 |---|---|---|---|---|---|
-| levels, worst code error of 12 DC levels | at most 1 LSB | 0 LSB typical and slow, 1 LSB fast (codes 10 and 245 read 9 and 246) | all | transistors, extracted array | levels |
-| function_typical, sine residual against a fitted sine | at most 1 LSB | 0.29 LSB | typical | transistors, extracted array | sine |
-| function_corners | at most 1 LSB | 0.29 typical, 0.61 slow, 0.49 fast | all | transistors, extracted array | sine |
-| analog_power at 1 MS/s, full-scale input | at most 60 uW | 32.2 uW | typical | transistors, extracted array | sine |
-| wake_first_conversion, first conversion after release | at most 1 LSB | 0 LSB at 0 C and 105 C | slow | transistors, extracted array | wake |
-| powerdown_current, vdda and vref | at most 3 uA | 0.53 uA (the 2 uA ibias current is the bench's own and flows on) | fast | transistors, extracted array | powerdown |
-| comparator_offset, sigma | at most 4 mV | 2.10 mV over 30 samples | typical | schematic | comparator_offset |
-| vcm_phase_margin, loaded by both arrays through their drivers | at least 55 deg | 94.7 typical, 94.1 slow, 96.3 fast | all | schematic | vcm_loop |
-| model_agreement, model codes against transistor codes at the 12 levels | at most 1 LSB | 0 LSB at every corner | all | model and transistors | levels |
-| model_sndr, near Nyquist | at least 44 dB | 46.45 dB | slow | model | model_sine |
-| model_sndr_stretch (printed only) | at least 46 dB | 46.45 dB, met | slow | model | model_sine |
+| levels, worst code error of 12 DC levels | at most 1 LSB | 1 typical, 0 slow, 1 fast (level 10 + 0.25 LSB reads 9) | all | drawn | levels |
+| function_typical, sine residual against a fitted sine | at most 1 LSB | 0.29 LSB | typical | drawn | sine |
+| function_corners | at most 1 LSB | 0.29 typical, 0.25 slow, 0.49 fast | all | drawn | sine |
+| analog_power at 1 MS/s, full-scale input | at most 60 uW | 34.9 uW | typical | drawn | sine |
+| wake_first_conversion, first conversion after release | at most 1 LSB | 0 LSB at 0 C and 105 C | slow | drawn | wake |
+| powerdown_current, vdda and vref | at most 3 uA | 0.53 uA (the 2 uA ibias current is the bench's own and flows on) | fast | drawn | powerdown |
+| comparator_offset, sigma | at most 4 mV | 2.33 mV over 30 samples | typical | extracted comparator | comparator_offset |
+| vcm_phase_margin, loaded by both arrays through their drivers | at least 55 deg | 94.7 typical, 94.1 slow, 96.3 fast | all | drawn | vcm_loop |
+| model_agreement, model codes against transistor codes at the 12 levels | at most 1 LSB | 0 LSB at every corner | all | model and drawn | levels |
+| model_sndr, near Nyquist | at least 44 dB | 46.07 dB | slow | model | model_sine |
+| model_sndr_stretch (printed only) | at least 46 dB | 46.07 dB, met | slow | model | model_sine |
 | model_inl_stretch (printed only) | at most 0.7 LSB | 0.12 LSB, met | slow | model | model_sine |
-| logic_bench, failures of the self-checking bench around the model | 0 | 0 (209 codes checked) | none | RTL and model | logic_bench |
+| logic_bench, failures of the self-checking bench around the model | 0 | 0 (241 codes checked) | none | RTL and model | logic_bench |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | none | RTL | logic_reset |
 | logic_routed, violations after detailed routing | 0 | 0 | none | routed netlist | logic_flow |
-| logic_slack_slow, worst setup or hold slack, 5 percent derate | at least 0 ns | 0.647 ns | slow Liberty | routed netlist | logic_flow |
-| logic_slack_fast | at least 0 ns | 0.204 ns | fast Liberty | routed netlist | logic_flow |
-| array_levels, extracted array with its real neighbours, worst residual | at most 1 LSB | 0.28 typical, 0.10 slow, 0.52 fast | all | extracted array | array_levels |
-| array DRC and LVS | zero errors, match | zero errors, 324 devices and 18 ports match | | drawn array | sar_cdac configuration |
+| logic_slack_slow, worst setup or hold slack, 5 percent derate | at least 0 ns | 0.106 ns | ss_n40C_1v60 | routed netlist | logic_flow |
+| logic_slack_fast | at least 0 ns | 0.102 ns | ff_100C_1v95 | routed netlist | logic_flow |
+| array_levels, extracted array with its real neighbours, worst residual | at most 1 LSB | 0.31 typical, 0.14 slow, 0.56 fast | all | extracted array | array_levels |
+| array DRC and LVS | zero errors, match | zero errors; the 14 plates and 18 ports match | | drawn array | sar_cdac configuration |
+| comparator_offset on the drawn comparator | at most 4 mV | 2.33 mV over 30 samples | typical | extracted comparator | sar_comparator configuration |
+| switch_levels, the 12 levels through the drawn switches | at most 1 LSB | 0.33 typical, 0.14 slow, 0.58 fast | all | extracted switch and array | sar_sample_switch configuration |
+| vcm_phase_margin on the drawn buffer | at least 55 deg | 94.8 typical, 94.1 slow, 96.4 fast | all | extracted buffer | sar_vcm_buffer configuration |
 
-The wake benches start with vcm discharged and release pd 7.5 ns before the
-clock edge that catches it, so cycle 0 of the first conversion comes 1.94 us
-after release, the earliest that the asynchronous pd allows.
+Every drawn block has zero DRC errors in KLayout and Magic and matches its
+schematic in LVS. The wake benches start with vcm discharged and release pd
+7.5 ns before the clock edge that catches it, so cycle 0 of the first
+conversion comes 1.94 us after release, the earliest that the asynchronous
+pd allows.
 
-The gain error at fast takes about 0.5 LSB at +/-1.10 V (the levels bench's
-residual before the LSB decision is 0.54 LSB off). C_p above the mean unit
-accounts for about 0.13 LSB of it, and most of the rest is the sampling
-switch's channel charge. It moves the two outer levels by one code there, and
-the model reads the same two codes.
+At fast the residual before the LSB decision is 0.72 LSB below ideal at
+-1.10 V. C_p is 93 fF there against a 71 fF mean unit, which the drawn
+comparator (39 fF in reset), the switch and the array's own share bring in,
+and the level a quarter LSB above code 10 reads 9. The model reads the same
+code.
 
 The project adds rows of its own, judged in the same run.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
 | driver_illegal_code, plate distance from vcm with both controls high | at most 5 mV | 0 mV | all | driver_illegal |
-| function_applied, sine error against the applied input | at most 1 LSB | 0.31 typical, 0.54 slow, 0.51 fast | all | sine |
+| function_applied, sine error against the applied input | at most 1 LSB | 0.31 typical, 0.24 slow, 0.51 fast | all | sine |
 | wake_after_reset, first conversion after pd falls with a reset pulse | at most 1 LSB | 0 LSB at 0 C and 105 C | slow | wake_reset |
 | overrange_recovery, +1.25 V and -1.25 V then a mid-scale level | 0 LSB | 255, 0, then 128 as settled | all | overrange |
-| levels_mismatch, device and unit-capacitor mismatch | at most 1 LSB | 1 LSB in 4 of 6 samples, 0 in the others | typical | levels |
-| comparator_decision, 2.3 mV held through reset | at most 20 ns | 3.1 fast, 4.1 typical, 9.0 slow | all | comparator_speed |
-| comparator_hold, earliest output move after the capturing clock edge | at least 32 ns | 33.4 typical, 34.1 slow, 33.2 fast | all | comparator_hold |
-| comparator_noise, .noise estimate | at most 600 uV | 115 typical, 120 slow, 126 fast | all | comparator_noise |
-| switch_distortion, third harmonic at 437.5 kHz, differential rms | at most 1.5 mV | 0.97 typical, 0.99 slow, 0.17 fast | all | switch |
-| array_weight_error, summed weight errors, worse side | at most 15 fF | 1.54 fF | all | array_figures |
-| array_centroids, worst plate centroid from the grid centre | at most 0.5 pitch | 0.5 pitch (plate 0) | none | array_centroids |
+| levels_mismatch, device and unit-capacitor mismatch | at most 1 LSB | 1 LSB in each of 6 samples | typical | levels |
+| model_residual_agreement, residual before the LSB decision, model against transistors | at most 0.25 LSB | 0.045 typical, 0.097 slow, 0.045 fast | all | levels |
+| comparator_decision, 2.3 mV from comp_clk through the core's clock buffer | at most 20 ns | 6.1 typical, 12.0 slow, 5.1 fast | all | comparator_decision |
+| comparator_hold, earliest output move after the capturing clock edge | at least 32 ns | 34.4 typical, 35.6 slow, 34.1 fast | all | comparator_hold |
+| comparator_noise, .noise estimate | at most 600 uV | 103 typical, 106 slow, 112 fast | all | comparator_noise |
+| switch_distortion, third harmonic at 437.5 kHz, differential rms | at most 1.5 mV | 1.17 typical, 0.73 slow, 0.20 fast | all | switch |
+| cp_window_drawn, C_p inside C_mean +/- 0.4 C_u with the drawn switch and comparator | at least 0 fF | 17.0 typical, 31.5 slow, 3.5 fast | all | array_figures |
+| array_weight_error, summed weight errors, worse side | at most 15 fF | 0.70 fF | all | array_figures |
+| array_weight_plate6 to plate0, each plate's weight error | at most 2, 2, 1, 1, 1, 1, 1 fF | 0.04, 0.08, 0.01, 0.21, 0.10, 0.05, 0.24 fF | all | array_figures |
+| array_coupling, top_p to top_n | at most 2 fF | 1.02 fF | all | array_figures |
+| array_cp_window, schematic switch and comparator | at least 0 fF | 25.2 typical, 28.2 slow, 11.9 fast | all | array_figures |
+| array_centroids, worst plate centroid from the grid centre | at most 0.5 pitch | 0.46 pitch (plate 0), 88 dummies counted | none | array_centroids |
+| comparator_offset_band, offset sigma of the drawn comparator | 1.35 to 2.85 mV | 2.33 mV over 30 samples | typical | comparator_offset |
+| comparator_systematic_offset, signed, no mismatch | within +/-0.3 mV | -0.044 typical, -0.033 slow, -0.073 fast | all | comparator_systematic |
+| comparator_cin_match, inp against inn | at most 0.5 fF | 0.03 fF | all | comparator_cin_match |
+| comparator_buffered_decision | at most 20 ns | 6.1 typical, 12.0 slow, 5.1 fast | all | comparator_decision |
+| pair_centroids, input-pair finger centroids from the GDS | at most 0.05 um | 0 um (8 fingers a device) | none | pair_centroids |
+| switch_open_capacitance | at most 15 fF | 12.3 typical, 12.9 slow, 12.2 fast | all | switch_off |
+| switch_cp_window, drawn switch and array, schematic comparator | at least 0 fF | 11.4 fF at fast, the worst | all | array_figures |
+| vcm_accuracy, settled vcm less vref / 2 | within +/-10 mV | +5.4 typical, +4.4 slow, +4.9 fast | all | vcm_start |
+| vcm_start, vcm from 0.6 V 2 us after release | at most 100 mV | 1.4 mV at 0 C, 0.3 mV at 105 C | slow | vcm_start |
+| vcm_powerdown_match, drawn against schematic power-down current | at most 0.1 uA | 0.00002 uA | fast | vcm_powerdown |
 
 The planted faults are caught in the same run: a plate driver with its
 request polarity swapped (driver_illegal_code), dout left without a reset
-(logic_reset), a sampling NMOS drawn a tenth wide (model_sndr) and two array
-units swapped in the layout (array_centroids).
+(the reset test fails and names dout), three of the four sampling NMOS
+fingers left off their tracks in the switch's layout script (model_sndr, 42.6
+dB in a scratch run), two array units swapped in position (array_centroids)
+and two input-pair fingers of the comparator exchanged in position
+(pair_centroids).
 
 ### 2.2 Block, array and model figures
 
@@ -171,55 +196,61 @@ The following figures support the rows above.
 | Figure | Result | Corner | Bench |
 |---|---|---|---|
 | vcm at the first sampling edge after wake | 0.602 V at 0 C, 0.601 V at 105 C | slow | wake |
-| first conversion after wake against the fourth, top-plate voltage at the first comparison | 0.002 LSB | slow | wake, wake_reset |
-| residual before the LSB decision against an ideal array, worst of 12 levels | 0.28 typical, 0.11 slow, 0.54 fast, 0.28 to 0.29 LSB over 6 mismatch samples | all | levels |
-| analog power with a full-scale sine | 32.2 typical, 28.1 slow, 39.1 fast (uW) | all | sine |
-| model SFDR, ENOB, DNL near Nyquist | 51.3 dB, 7.42 bits, 0.07 LSB (no missing code) | slow | model_sine |
-| model against transistors on the sine deck's 16 conversions, codes that differ (`make model-compare` on 2026-12-25 at commit f0e9cb1, outside CI) | none typical, 2 slow, 4 fast, each by one code toward mid-scale | all | model_compare |
-| model parameters: mean unit, C_p of top_p, noise (.noise estimate), tracking time constant | 92.0 fF, 82.4 fF, 120 uV, 14.5 ns at slow; 80.7 fF, 80.7 fF, 115 uV, 12.0 ns typical; 70.3 fF, 79.4 fF, 126 uV, 10.3 ns fast | all | levels, model_sine |
-| comparator input capacitance, reset phase | 31.3 fF (AC) | typical | array_figures |
-| sampling switch on-resistance at 0.6 V, variation over 0.05 to 1.15 V | 251 ohm, 1008 ohm | slow | switch |
-| sampling switch capacitance when open | 12.5 fF | slow | switch |
-| unit device capacitance and mean unit of the extracted array | 75.6 / 80.7 fF typical, 87.0 / 92.0 slow, 65.3 / 70.3 fast | all | array_figures |
+| first conversion after wake against the fourth, top-plate voltage at the first comparison | 0.003 LSB | slow | wake, wake_reset |
+| residual before the LSB decision against an ideal array, worst of 12 levels | 0.45 typical, 0.24 slow, 0.72 fast | all | levels |
+| analog power with a full-scale sine | 34.9 typical, 30.2 slow, 43.1 fast (uW) | all | sine |
+| model SFDR, ENOB, DNL near Nyquist | 50.0 dB, 7.36 bits, 0.06 LSB (no missing code) | slow | model_sine |
+| model against transistors on the sine deck's 16 conversions (`make model-compare` at commit 840251e) | no code differs at any corner | all | model_compare |
+| model parameters: mean unit, C_p of top_p, noise (.noise estimate), tracking time constant | 92.4 fF, 95.1 fF, 106 uV, 15.4 ns at slow; 81.1 fF, 93.8 fF, 103 uV, 12.1 ns typical; 70.7 fF, 92.8 fF, 112 uV, 10.3 ns fast | all | levels, model_sine |
+| comparator input capacitance in reset, extracted | 39.2 typical, 40.0 slow, 38.8 fast (fF) | all | array_figures |
+| sampling switch open capacitance in the array figures | 11.8 typical, 12.4 slow, 11.3 fast (fF) | all | array_figures |
+| C_p a side with the drawn switch and comparator, top_p | 94.4 typical, 95.7 slow, 93.4 fast (fF) | all | array_figures |
+| unit wiring share inside the array | 1.82 fF | all | array_figures |
 | c0, the double count of one unit extracted alone | 3.65 fF | all | array_figures |
-| C_p a side (array 23.4 fF, comparator, open switch, 15 fF wire estimate) | 81.3 typical, 83.0 slow, 80.0 fast (fF) | all | array_figures |
-| C_p inside C_u,eff +/- 0.4 C_u | 29.4, 25.8 and 16.1 fF of margin | all | array_figures |
-| top_p to top_n coupling in the array | 1.09 fF | all | array_figures |
-| largest single plate weight error against its budget | 0.43 of its budget (plate 0) | all | array_figures |
+| decision time on the schematic comparator, for comparison (`signoff sim --schematic` at commit de63e78) | 4.2 typical, 9.1 slow, 3.2 fast (ns) | all | comparator_decision |
+| sampling switch on-resistance at 0.6 V and its variation over 0.05 to 1.15 V, drawn | 292 ohm, 1198 ohm | slow | switch (`make switch`) |
 
 ### 2.3 Tolerance of the converter benches
 
-`make convergence` ran every converter bench at slow at reltol 1e-4 and 1e-5,
-on the extracted array, on 2026-12-25, after the clock-gated control and the
-present wake benches were in place. The codes agree at both settings.
+`make convergence` ran every converter bench at slow at reltol 1e-4 and 1e-5
+on the drawn view, at commit 840251e. The codes agree at both settings.
 
 | Bench | Codes at 1e-4 and at 1e-5 |
 |---|---|
-| sine | 233 53 161 141 68 222 11 248 22 202 94 114 187 33 244 7 at both, fit residual 0.607 LSB |
-| levels | 10 140 245 115 224 94 203 73 182 52 161 31 at both, and the model's codes equal them |
+| sine | 233 53 160 142 68 223 11 248 22 202 95 113 187 32 244 7 at both, fit residual 0.246 LSB |
+| levels | 10 139 245 114 224 93 203 72 182 51 161 30 at both, residual 0.241 and 0.240 LSB |
 | wake, 0 C and 105 C | 240 240 240 240 at both |
 | wake_reset, 0 C and 105 C | 240 240 240 240 at both |
 | overrange | 255 0 128 128 at both |
-| powerdown | no codes; supply current 0.0065 uA at both |
+| powerdown | no codes; supply current 0.0074 uA at both |
+
+The converter runs are solved with KLU, which gave the same codes as the
+default sparse solver on the sine deck at typical in about three quarters of
+the time. Most of the rest is device evaluation at reltol 1e-4: the same deck
+at 1e-3 runs in half the time but flips decisions on residuals under 0.4 LSB.
+The extracted array costs about 7 percent against its schematic (sine deck
+at typical, commit a103d52).
 
 ### 2.4 Crossings
 
-The shortest bench of each block was also run once, outside CI, at four
-crossings of the specification's ranges (`make crossings`, schematic blocks
-with the extracted array), and every block worked at each of them. The
-on-resistance variation stays above the plan's 250 ohm at the ss crossings,
-as at slow, and the switch's third harmonic there stays inside its share.
+The shortest bench of each block was run once, outside CI, at four crossings
+of the specification's ranges (`make crossings` at commit 840251e, drawn
+view), and every block worked at each of them.
 
 | Bench, figure (limit) | ss, 1.62 V, 0 C | ff, 1.62 V, 105 C | ss, 1.62 V, 0 C, R and C low | ff, 1.98 V, 105 C, R and C high |
 |---|---|---|---|---|
-| comparator_speed, decision_ns (20), wrong decisions | 8.98, 0 | 4.50, 0 | 8.98, 0 | 3.08, 0 |
-| comparator_noise, uV rms (600) | 120 | 145 | 120 | 126 |
-| vcm_loop, phase margin (55 deg) | 94.1 | 96.4 | 94.1 | 96.3 |
-| vcm_start, vcm error 2 us after release (100 mV) | 0.25 mV | 1.77 mV | 0.23 mV | 1.48 mV |
+| comparator_decision, decision_ns (20), wrong decisions | 11.95, 0 | 6.80, 0 | 11.95, 0 | 5.08, 0 |
+| comparator_noise, uV rms (600) | 106 | 128 | 106 | 112 |
+| vcm_loop, phase margin (55 deg) | 94.1 | 96.3 | 94.1 | 96.3 |
+| vcm_start, vcm from 0.6 V 2 us after release (100 mV) | 3.5 mV | 6.1 mV | 3.8 mV | 2.6 mV |
 | driver_settle, settle_ns (25) and tau of the vref switch (3.5 ns) | 17.1, 2.38 | 14.3, 2.32 | 15.1, 2.09 | 15.7, 2.62 |
 | driver_illegal, mV (5) | 0 | 0 | 0 | 0 |
-| switch, third harmonic mV rms (1.5) and dBc | 0.88, -59.2 | 0.76, -60.5 | 0.77, -60.4 | 0.22, -71.3 |
-| switch, on-resistance variation (plan 250 ohm) | 1008 | 378 | 1008 | 149 |
+| switch, third harmonic mV rms (1.5) and dBc | 0.64, -61.9 | 0.90, -59.0 | 0.56, -63.1 | 0.26, -69.7 |
+| switch, on-resistance variation (plan 250 ohm) | 1198 | 414 | 1198 | 156 |
+
+The on-resistance variation stays above the plan's 250 ohm at the ss
+crossings, as at slow, and the switch's third harmonic there stays inside
+its share.
 
 ## 3. Commands
 
@@ -236,10 +267,14 @@ make test
 Both need the tools of the machine image: ngspice 45 with d_cosim, Verilator,
 Icarus Verilog, Magic, netgen and KLayout, Yosys and OpenROAD with the
 OpenROAD flow scripts under $FLOW_HOME, the sky130A PDK under $PDK_ROOT,
-Python 3 with numpy, scipy, pytest and matplotlib (installed by `make deps`), and the
-sign-off command `signoff`. Both build the control library and the array
-layout (`make build`). `.ci/run` installs the packages and runs `make test` on
-a clean clone, in about 15 minutes on 8 cores.
+Python 3 with numpy, scipy, pytest and matplotlib, and the sign-off command
+`signoff`. `make deps` installs the Python packages for python3, or into a
+virtual environment under build/venv where python3 is a distribution's
+externally managed interpreter; every later Python step, the benches'
+included, finds that environment first on PATH. Both commands build the
+control library and the four layouts (`make build`). `.ci/run` installs the
+packages and runs `make test` on a clean clone, in about 18 minutes on 8
+cores.
 
 Longer runs stay outside CI and are recorded in Section 2.
 
@@ -249,7 +284,7 @@ Longer runs stay outside CI and are recorded in Section 2.
 | `make crossings` | the shortest bench of each block at the four corner crossings |
 | `make blocks` | block benches that no row uses, at every corner |
 | `make model-compare` | the model against the transistors on the sine deck's 16 conversions at every corner, table in build/model_compare.txt |
-| `make layout-picture` | doc/sar_cdac_layout.png from the built layout |
+| `make layout-picture` | doc/NAME_layout.png of every drawn block from its built layout |
 | `make datasheet-plots` | the datasheet's curves (doc/datasheet_*.png) from their runs |
 
 `signoff` is the project's sign-off and a required tool. Its last line decides:
