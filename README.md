@@ -264,6 +264,11 @@ make sim
 make test
 ```
 
+`make sim` took 3 min 10 s on a clean clone of commit edd7f01, whose
+sources equal those of 840251e (15 s of it building), against 4 min 15 s
+before the converter runs were solved with KLU. Section 2.3 says where the
+rest of the time goes.
+
 Both need the tools of the machine image: ngspice 45 with d_cosim, Verilator,
 Icarus Verilog, Magic, netgen and KLayout, Yosys and OpenROAD with the
 OpenROAD flow scripts under $FLOW_HOME, the sky130A PDK under $PDK_ROOT,
