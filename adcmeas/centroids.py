@@ -221,21 +221,30 @@ def measure(devices):
     return figures, worst[1]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def layout_arguments(doc, cell):
+    """Command line of a bench that reads a drawn cell through Magic."""
+    parser = argparse.ArgumentParser(description=doc.splitlines()[0])
     parser.add_argument("gds", type=Path)
-    parser.add_argument("--cell", default="sar_cdac")
+    parser.add_argument("--cell", default=cell)
     parser.add_argument("--work", type=Path, default=os.environ.get("SIGNOFF_DIR"),
                         help="folder for Magic's files (default $SIGNOFF_DIR, else a temporary one)")
     parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"),
                         help="extracted netlist of the same layout (default $SIGNOFF_NETLIST)")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def extract_layout(gds, cell, work=None):
+    """The flat .ext text of a cell, extracted in work or a temporary folder."""
+    if work:
+        return extract(gds, cell, work)
+    with tempfile.TemporaryDirectory() as folder:
+        return extract(gds, cell, folder)
+
+
+def main(argv=None):
+    args = layout_arguments(__doc__, "sar_cdac").parse_args(argv)
     try:
-        if args.work:
-            text = extract(args.gds, args.cell, args.work)
-        else:
-            with tempfile.TemporaryDirectory() as work:
-                text = extract(args.gds, args.cell, work)
+        text = extract_layout(args.gds, args.cell, args.work)
         devices = parse_ext(text)
         figures, worst = measure(devices)
         if args.netlist:

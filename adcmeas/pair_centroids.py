@@ -11,16 +11,12 @@ sign-off extracted from the same layout, the fingers of each input are
 counted in both and must agree.
 """
 
-import argparse
-import os
 import shlex
 import sys
-import tempfile
 from collections import Counter
 from dataclasses import dataclass
-from pathlib import Path
 
-from adcmeas.centroids import ExtError, extract
+from adcmeas.centroids import ExtError, extract_layout, layout_arguments
 
 INPUTS = ("inp", "inn")
 
@@ -164,20 +160,9 @@ def measure(fingers):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds", type=Path)
-    parser.add_argument("--cell", default="sar_comparator")
-    parser.add_argument("--work", type=Path, default=os.environ.get("SIGNOFF_DIR"),
-                        help="folder for Magic's files (default $SIGNOFF_DIR, else a temporary one)")
-    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="extracted netlist of the same layout (default $SIGNOFF_NETLIST)")
-    args = parser.parse_args(argv)
+    args = layout_arguments(__doc__, "sar_comparator").parse_args(argv)
     try:
-        if args.work:
-            text = extract(args.gds, args.cell, args.work)
-        else:
-            with tempfile.TemporaryDirectory() as work:
-                text = extract(args.gds, args.cell, work)
+        text = extract_layout(args.gds, args.cell, args.work)
         fingers = parse_ext(text)
         figures, axis = measure(fingers)
         if args.netlist:

@@ -174,7 +174,7 @@ def test_unreadable_netlist_instance_fails():
 
 def test_main_prints_the_row_figure_and_checks_the_netlist(tmp_path, monkeypatch, capsys):
     swapped = ("dBBAABBAAd", DRAWN[1])
-    monkeypatch.setattr(pair_centroids, "extract", lambda gds, cell, work: ext_text(swapped))
+    monkeypatch.setattr(pair_centroids, "extract_layout", lambda gds, cell, work=None: ext_text(swapped))
     netlist = tmp_path / "cells.spice"
     netlist.write_text(netlist_text(DRAWN))
     arguments = ["comparator.gds", "--work", str(tmp_path), "--netlist", str(netlist)]
