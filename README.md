@@ -184,10 +184,10 @@ The project adds rows of its own, judged in the same run.
 The planted faults are caught in the same run: a plate driver with its
 request polarity swapped (driver_illegal_code), dout left without a reset
 (the reset test fails and names dout), three of the four sampling NMOS
-fingers left off their tracks in the switch's layout script (model_sndr, 42.6
-dB in a scratch run), two array units swapped in position (array_centroids)
-and two input-pair fingers of the comparator exchanged in position
-(pair_centroids).
+fingers left off their tracks in the switch's layout script (model_sndr at
+42.63 dB), two array units swapped in position (array_centroids at 2.0
+pitch) and two input-pair fingers of the comparator exchanged in position
+(pair_centroids at 0.49 um).
 
 ### 2.2 Block, array and model figures
 
