@@ -12,8 +12,8 @@ PACKAGES := numpy scipy pytest matplotlib
 # included, finds first on PATH.
 VENV        := $(CURDIR)/build/venv
 export PATH := $(VENV)/bin:$(PATH)
-RTL     := rtl/sar_clock_gate.sv rtl/sar_control.sv rtl/sar_adc8_cosim.sv
-COSIM   := build/logic/sar_adc8_cosim.so
+RTL      := rtl/sar_clock_gate.sv rtl/sar_control.sv rtl/sar_adc8_cosim.sv
+COSIM    := build/logic/sar_adc8_cosim.so
 
 .PHONY: all deps build logic netlists layout layout-picture sim test pytest signoff switch blocks crossings convergence model-compare datasheet-plots clean
 

@@ -59,14 +59,17 @@ class Mim:
 # ------------------------------------------------------------------------------
 # Extraction file
 # ------------------------------------------------------------------------------
-def parse_device(line, number):
-    """One MIM device line: model, location box, w and l, substrate, top, bottom."""
+def device_fields(line, number):
+    """Model, lower-left corner, w, l and the remaining fields of a device line.
+
+    The corner, w and l are in the file's own units.
+    """
     try:
         tokens = shlex.split(line)
     except ValueError as error:
         raise ExtError(f"line {number}: {error}") from None
-    if len(tokens) < 7 or tokens[1] != "csubckt" or tokens[2] != MIM:
-        raise ExtError(f"line {number}: not a {MIM} device: {line.strip()}")
+    if len(tokens) < 7:
+        raise ExtError(f"line {number}: short device line: {line.strip()}")
     try:
         llx, lly = int(tokens[3]), int(tokens[4])
         int(tokens[5]), int(tokens[6])
@@ -78,14 +81,24 @@ def parse_device(line, number):
     while rest and "=" in rest[0]:
         key, value = rest.pop(0).split("=", 1)
         parameters[key] = value
-    # substrate, then name, length and attributes of each of the two terminals
-    if len(rest) != 7 or "w" not in parameters or "l" not in parameters:
-        raise ExtError(f"line {number}: expected w, l, a substrate and two terminals: "
-                       f"{line.strip()}")
+    if "w" not in parameters or "l" not in parameters:
+        raise ExtError(f"line {number}: no w or l: {line.strip()}")
     try:
         width, length = int(parameters["w"]), int(parameters["l"])
     except ValueError:
         raise ExtError(f"line {number}: bad w or l: {line.strip()}") from None
+    return tokens[1], tokens[2], llx, lly, width, length, rest
+
+
+def parse_device(line, number):
+    """One MIM device line: model, location box, w and l, substrate, top, bottom."""
+    kind, model, llx, lly, width, length, rest = device_fields(line, number)
+    if kind != "csubckt" or model != MIM:
+        raise ExtError(f"line {number}: not a {MIM} device: {line.strip()}")
+    # substrate, then name, length and attributes of each of the two terminals
+    if len(rest) != 7:
+        raise ExtError(f"line {number}: expected w, l, a substrate and two terminals: "
+                       f"{line.strip()}")
     return Mim(llx + width / 2, lly + length / 2, width, length, rest[1], rest[4])
 
 

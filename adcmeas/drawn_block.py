@@ -16,7 +16,7 @@ import os
 import sys
 from pathlib import Path
 
-from .array_figures import FigureError, read_printed, run_ngspice
+from .spice_run import FigureError, read_printed, run_ngspice
 from .model import ModelError
 from .model_blocks import ROOT, SPICEINIT, plain_deck
 

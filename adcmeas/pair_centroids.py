@@ -11,12 +11,11 @@ sign-off extracted from the same layout, the fingers of each input are
 counted in both and must agree.
 """
 
-import shlex
 import sys
 from collections import Counter
 from dataclasses import dataclass
 
-from adcmeas.centroids import ExtError, extract_layout, layout_arguments
+from adcmeas.centroids import ExtError, device_fields, extract_layout, layout_arguments
 
 INPUTS = ("inp", "inn")
 
@@ -50,30 +49,10 @@ def parse_scale(line, number):
 
 def parse_device(line, number, unit):
     """One device line: model, gate corner, w and l, substrate, then terminals."""
-    try:
-        tokens = shlex.split(line)
-    except ValueError as error:
-        raise ExtError(f"line {number}: {error}") from None
-    if len(tokens) < 7:
-        raise ExtError(f"line {number}: short device line: {line.strip()}")
-    try:
-        llx, lly = int(tokens[3]), int(tokens[4])
-        int(tokens[5]), int(tokens[6])
-    except ValueError:
-        raise ExtError(f"line {number}: bad location: {line.strip()}") from None
-
-    rest = tokens[7:]
-    parameters = {}
-    while rest and "=" in rest[0]:
-        key, value = rest.pop(0).split("=", 1)
-        parameters[key] = value
-    if len(rest) < 3 or "w" not in parameters or "l" not in parameters:
+    _, model, llx, lly, width, length, rest = device_fields(line, number)
+    if len(rest) < 3:
         raise ExtError(f"line {number}: expected w, l, a substrate and a gate: {line.strip()}")
-    try:
-        width, length = int(parameters["w"]) * unit, int(parameters["l"]) * unit
-    except ValueError:
-        raise ExtError(f"line {number}: bad w or l: {line.strip()}") from None
-    return Finger(llx * unit, lly * unit, width, length, tokens[2], rest[1])
+    return Finger(llx * unit, lly * unit, width * unit, length * unit, model, rest[1])
 
 
 def parse_ext(text):

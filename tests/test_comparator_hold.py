@@ -1,8 +1,10 @@
 # ------------------------------------------------------------------------------
-# test_comparator_hold.py  Clock buffer of the hold bench against the core
+# test_comparator_hold.py  Clock buffer of the comparator benches against the core
 # ------------------------------------------------------------------------------
 
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BUFFER = ("xclock1n", "xclock1p", "xclock2n", "xclock2p", "cwire_clk")
@@ -18,9 +20,10 @@ def device_lines(path):
     return lines
 
 
-def test_buffer_matches_core():
+@pytest.mark.parametrize("bench", ["comparator_hold", "comparator_decision"])
+def test_buffer_matches_core(bench):
     core = device_lines(ROOT / "spice/sar_adc8_core.spice")
-    bench = device_lines(ROOT / "benches/comparator_hold.spice")
+    bench = device_lines(ROOT / "benches" / f"{bench}.spice")
     assert sorted(core) == sorted(BUFFER), "the core's comp_clk buffer has changed its devices"
     for name in BUFFER:
         assert bench.get(name) == core[name], f"{name} differs from sar_adc8_core"

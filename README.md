@@ -208,7 +208,7 @@ The following figures support the rows above.
 | unit wiring share inside the array | 1.82 fF | all | array_figures |
 | c0, the double count of one unit extracted alone | 3.65 fF | all | array_figures |
 | decision time on the schematic comparator, for comparison (`signoff sim --schematic` at commit de63e78) | 4.2 typical, 9.1 slow, 3.2 fast (ns) | all | comparator_decision |
-| sampling switch on-resistance at 0.6 V and its variation over 0.05 to 1.15 V, drawn | 292 ohm, 1198 ohm | slow | switch (`make switch`) |
+| sampling switch on-resistance at 0.6 V and its variation over 0.05 to 1.15 V, drawn | 292 ohm, 1198 ohm | slow | switch |
 
 ### 2.3 Tolerance of the converter benches
 
