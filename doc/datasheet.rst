@@ -96,7 +96,8 @@ The macro has the following pins.
      - 1.2 V reference, applied through 100 ohm
    * - vinp, vinn
      - input
-     - Analog inputs, 0.6 V common mode, each 0 to 1.2 V
+     - Analog inputs, 0.6 V common mode, each 0 to 1.2 V. The figures hold
+       for a source of at most 1 kohm on each input.
    * - ibias
      - input
      - 2 uA bias current sourced into the macro. It keeps flowing in
@@ -363,7 +364,9 @@ of 8192 conversions across 1.025 full scales.
      - LSB
      - drawn
      - CI
-   * - Worst residual of the 16-sample sine against a fitted sine
+   * - Worst residual of the 16-sample sine against a fitted sine, at the
+       testbench's own sampling phases. With the same sine at other phases
+       the worst residual at slow exceeds 1 LSB.
      - 0.25 (slow)
      - 0.29
      - 0.49 (fast)
@@ -823,8 +826,9 @@ The model reproduced the transistor codes at the 12 DC levels exactly at
 every corner, and its residual before the LSB decision lay within 0.1 LSB of
 the transistors' (Section 5.3). On the 16 samples of the sine testbench it
 matched the transistors in every code at every corner, as Section 7.3 shows.
-The model's SNDR at slow, 46.07 dB, meets the specification's 44 dB and its
-stretch target of 46 dB by 0.07 dB.
+The model's SNDR at slow and 437.3 kHz (0.875 of Nyquist), 46.07 dB, meets
+the specification's 44 dB. The 46 dB stretch SNDR fails at slow near
+Nyquist.
 
 7. Typical characteristics
 ==========================

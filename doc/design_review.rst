@@ -489,3 +489,10 @@ that covers it. The drivers are not drawn yet, so B2 and B4 wait for them.
        the Python packages go into build/venv where the interpreter is
        externally managed.
      - logic rows; measurement tests; make deps on the system interpreter
+   * - A3
+     - The documents gave 437.3 kHz as near Nyquist, claimed the stretch
+       SNDR, stated a phase-dependent sine residual at slow, and set no input
+       source limit.
+     - minor
+     - Statements corrected.
+     - none, a change to the project description and datasheet

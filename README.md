@@ -117,15 +117,15 @@ sits a quarter LSB above or below the transition into its code.
 |---|---|---|---|---|---|
 | levels, worst code error of 12 DC levels | at most 1 LSB | 1 typical, 0 slow, 1 fast (level 10 + 0.25 LSB reads 9) | all | drawn | levels |
 | function_typical, sine residual against a fitted sine | at most 1 LSB | 0.29 LSB | typical | drawn | sine |
-| function_corners | at most 1 LSB | 0.29 typical, 0.25 slow, 0.49 fast | all | drawn | sine |
+| function_corners | at most 1 LSB | 0.29 typical, 0.25 slow, 0.49 fast, at the bench's own sampling phases (at slow the same sine at other phases gives a worst residual above 1 LSB) | all | drawn | sine |
 | analog_power at 1 MS/s, full-scale input | at most 60 uW | 34.9 uW | typical | drawn | sine |
 | wake_first_conversion, first conversion after release | at most 1 LSB | 0 LSB at 0 C and 105 C | slow | drawn | wake |
 | powerdown_current, vdda and vref | at most 3 uA | 0.53 uA (the 2 uA ibias current is the bench's own and flows on) | fast | drawn | powerdown |
 | comparator_offset, sigma | at most 4 mV | 2.33 mV over 30 samples | typical | extracted comparator | comparator_offset |
 | vcm_phase_margin, loaded by both arrays through their drivers | at least 55 deg | 94.7 typical, 94.1 slow, 96.3 fast | all | drawn | vcm_loop |
 | model_agreement, model codes against transistor codes at the 12 levels | at most 1 LSB | 0 LSB at every corner | all | model and drawn | levels |
-| model_sndr, near Nyquist | at least 44 dB | 46.07 dB | slow | model | model_sine |
-| model_sndr_stretch (printed only) | at least 46 dB | 46.07 dB, met | slow | model | model_sine |
+| model_sndr, 437.3 kHz (0.875 of Nyquist) | at least 44 dB | 46.07 dB | slow | model | model_sine |
+| model_sndr_stretch (printed only) | at least 46 dB | 46.07 dB at 437.3 kHz, but the 46 dB stretch SNDR fails at slow near Nyquist | slow | model | model_sine |
 | model_inl_stretch (printed only) | at most 0.7 LSB | 0.12 LSB, met | slow | model | model_sine |
 | logic_bench, failures of the self-checking bench around the model | 0 | 0 (241 codes checked) | none | RTL and model | logic_bench |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | none | RTL | logic_reset |
@@ -199,7 +199,7 @@ The following figures support the rows above.
 | first conversion after wake against the fourth, top-plate voltage at the first comparison | 0.003 LSB | slow | wake, wake_reset |
 | residual before the LSB decision against an ideal array, worst of 12 levels | 0.45 typical, 0.24 slow, 0.72 fast | all | levels |
 | analog power with a full-scale sine | 34.9 typical, 30.2 slow, 43.1 fast (uW) | all | sine |
-| model SFDR, ENOB, DNL near Nyquist | 50.0 dB, 7.36 bits, 0.06 LSB (no missing code) | slow | model_sine |
+| model SFDR, ENOB, DNL at 437.3 kHz (0.875 of Nyquist) | 50.0 dB, 7.36 bits, 0.06 LSB (no missing code) | slow | model_sine |
 | model against transistors on the sine deck's 16 conversions (`make model-compare` at commit 840251e) | no code differs at any corner | all | model_compare |
 | model parameters: mean unit, C_p of top_p, noise (.noise estimate), tracking time constant | 92.4 fF, 95.1 fF, 106 uV, 15.4 ns at slow; 81.1 fF, 93.8 fF, 103 uV, 12.1 ns typical; 70.7 fF, 92.8 fF, 112 uV, 10.3 ns fast | all | levels, model_sine |
 | comparator input capacitance in reset, extracted | 39.2 typical, 40.0 slow, 38.8 fast (fF) | all | array_figures |
@@ -255,7 +255,7 @@ its share.
 ## 3. Commands
 
 Two commands do all of the set-up. The first runs the main job, a whole
-conversion of a near-Nyquist sine on transistors at the typical corner, and
+conversion of a 437.5 kHz sine on transistors at the typical corner, and
 prints its codes. The second passes the tests: the measurement and logic tests
 under pytest, then `signoff run` on every configuration in signoff/.
 
@@ -306,7 +306,7 @@ The macro has the following pins.
 | vdda, vssa | supply | analog supply 1.62 to 1.98 V, analog ground |
 | vddd, vssd | supply | logic supply (same range), logic ground |
 | vref | input | 1.2 V reference, applied through 100 ohm |
-| vinp, vinn | input | analog inputs, 0.6 V common mode, each 0 to 1.2 V |
+| vinp, vinn | input | analog inputs, 0.6 V common mode, each 0 to 1.2 V. The figures hold for a source of at most 1 kohm on each input |
 | ibias | input | 2 uA bias current sourced into the macro; it keeps flowing in power-down |
 | clk | input | 16 MHz clock; it must run before pd falls and for at least 4 rising edges after pd rises, and it must stop low |
 | rst_n | input | asynchronous reset, active low, released through a two-stage synchroniser; reset is the powered-down state |
