@@ -97,7 +97,9 @@ unit and 49 fF on the tap capacitor (4.4 percent).
 Every figure below comes from one run of `.ci/run` on a clean clone of commit
 840251e on 2026-12-25, with an empty HOME (`signoff run` on all five
 configurations, each SIGNOFF PASS, 18 min 17 s on 8 cores), unless another
-run is named. The commits after it change documents and pictures only.
+run is named. The commits after it change documents and pictures, and copy
+the locked limits of the drawn plate drivers and the assembled core, which
+stand open in signoff/pending because neither is built yet.
 Converter figures come from the drawn switch, array, comparator and buffer,
 each extracted for capacitance only, and from the schematic plate drivers
 with junction areas; the wires between blocks keep their estimates. This
